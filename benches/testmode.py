@@ -1,0 +1,294 @@
+"""Test-mode prediction of the decision threshold against the photocurrent sweep."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB_TEMP_C = 27.0
+# 15 trim codes move the threshold by about 3 uA at 27 C
+TRIM_SHIFT = 15
+SWEEP_UA = 14.0
+COARSE_STEP_UA = 0.25
+FINE_SPAN_UA = 0.3
+FINE_STEP_UA = 0.01
+MAX_READS = 3
+
+DECK = """\
+test mode of the channel, driven by a tester script
+.include {header}
+.include {netlist}
+.include {root}/netlist/receiver.spice
+
+vcc VCC GND {{vdd}}
+
+* photodiode, 0.25 pf with 20 ohm in series
+cpd PDA VCC 0.25p
+rpd PDA IN 20
+ipd VCC PDA dc 0
+
+* tester force on IN, open unless the test dac current is measured
+vforce FORCE GND dc 0.8
+rforce FORCE IN 1e15
+
+* pins through 1 kohm, codes set from one source each
+vtest TESTS GND 0
+rtest TESTS TEST 1k
+{pins}
+
+* cdr input
+cload DOUTP DOUTN 150f
+cloadp DOUTP GND 20f
+cloadn DOUTN GND 20f
+
+xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
+
+.save v(DOUTP) v(DOUTN) v(IN) i(vforce)
+.end
+"""
+
+
+def pin_sources(pin, code):
+    lines = []
+    for bit in range(5, -1, -1):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"v{pin.lower()}{bit} {pin}S{bit} GND dc {level}")
+        lines.append(f"r{pin.lower()}{bit} {pin}S{bit} {pin}{bit} 1k")
+    return "\n".join(lines)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Channel:
+    """One ngspice process in pipe mode, kept open so the kit is read once."""
+
+    def __init__(self, folder, name, temp_c=None):
+        self.folder = Path(folder)
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        if temp_c is None:
+            self.temp_c = float(os.environ["SIGNOFF_TEMP"])
+        else:
+            # a temperature change inside one ngspice session lost the operating point at the slow
+            # corners, so another temperature gets its own process with the corner's models
+            self.temp_c = temp_c
+            lines = header.read_text().splitlines()
+            if not any(line.lower().startswith(".temp") for line in lines):
+                raise SimulationError(f"{header} sets no temperature")
+            header = self.folder / f"{name}_header.spice"
+            header.write_text("\n".join(f".temp {temp_c}" if line.lower().startswith(".temp") else line
+                                        for line in lines) + "\n")
+        deck = DECK.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"],
+                           root=ROOT, pins=pin_sources("TDAC", 32) + "\n" + pin_sources("TRIM", 32))
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.data = self.folder / f"{name}.data"
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.command("set num_threads=1")
+        self.command("option reltol=1e-4")
+
+    def command(self, text):
+        marker = "@@done@@"
+        start = time.monotonic()
+        self.log.write(f"> {text}\n")
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"ngspice ended during '{text}', see {self.log.name}")
+            line = line.rstrip()
+            if line == marker:
+                break
+            self.log.write(line + "\n")
+            lines.append(line)
+        self.log.write(f"  ({time.monotonic() - start:.2f} s)\n")
+        self.log.flush()
+        for line in lines:
+            lowered = line.lower()
+            if "error" in lowered or "aborted" in lowered or "singular" in lowered or "too small" in lowered:
+                raise SimulationError(f"ngspice: {line} (during '{text}')")
+        return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def set_pins(self, test=None, tdac=None, trim=None):
+        if test is not None:
+            self.command(f"alter vtest dc={self.vdd if test else 0}")
+        for pin, code in (("tdac", tdac), ("trim", trim)):
+            if code is not None:
+                for bit in range(6):
+                    self.command(f"alter v{pin}{bit} dc={self.vdd if int(code) >> bit & 1 else 0}")
+
+    def sweep(self, source, start, stop, step, expression):
+        self.command(f"dc {source} {start} {stop} {step}")
+        self.data.unlink(missing_ok=True)
+        self.command(f"wrdata {self.data} {expression}")
+        table = np.loadtxt(self.data, ndmin=2)
+        if table.shape[0] < 2:
+            raise SimulationError(f"sweep of {source} gave {table.shape[0]} points")
+        return table[:, 0], table[:, 1]
+
+    def value(self, expression):
+        for line in self.command(f"print {expression}"):
+            if " = " in line:
+                return float(line.split(" = ")[1])
+        raise SimulationError(f"no value printed for {expression}")
+
+    # tester operations
+
+    def true_threshold_ua(self, trim):
+        """Photocurrent at which DOUTP - DOUTN changes sign, with TEST low."""
+        self.set_pins(test=False, tdac=32, trim=trim)
+        current, output = self.sweep("ipd", -SWEEP_UA * 1e-6, SWEEP_UA * 1e-6, COARSE_STEP_UA * 1e-6,
+                                     "v(DOUTP)-v(DOUTN)")
+        centre = zero_crossing(current, output)
+        low, high = centre - FINE_SPAN_UA * 1e-6, centre + FINE_SPAN_UA * 1e-6
+        current, output = self.sweep("ipd", low, high, FINE_STEP_UA * 1e-6, "v(DOUTP)-v(DOUTN)")
+        self.command("alter ipd dc=0")
+        return zero_crossing(current, output) * 1e6
+
+    def read_code(self, code):
+        self.set_pins(tdac=code)
+        self.command("op")
+        return int(self.value("v(DOUTP)-v(DOUTN)") > 0)
+
+    def read_test_mode(self, trim):
+        """Successive-approximation search of the toggle code with TEST high, TRIM held and no light.
+
+        A step of the code in one DC solution needs gmin stepping in the full channel, so the
+        search visits eight codes rather than all 64."""
+        self.set_pins(test=True, trim=trim)
+        reads = {0: self.read_code(0), 63: self.read_code(63)}
+        low, high = 0, 63
+        if reads[0] == 0 and reads[63] == 1:
+            while high - low > 1:
+                middle = (low + high) // 2
+                reads[middle] = self.read_code(middle)
+                if reads[middle]:
+                    high = middle
+                else:
+                    low = middle
+        self.set_pins(test=False, tdac=32)
+        codes = sorted(reads)
+        return codes, [reads[code] for code in codes]
+
+    def measure_lsb_ua(self):
+        """Test DAC full scale into IN held at its operating voltage."""
+        self.set_pins(test=False, tdac=32)
+        self.command("op")
+        operating = self.value("v(IN)")
+        self.command(f"alter vforce dc={operating}")
+        self.command("alter rforce = 1e-3")
+        self.set_pins(test=True, tdac=0)
+        self.command("op")
+        bottom = self.value("i(vforce)")
+        self.set_pins(tdac=63)
+        self.command("op")
+        top = self.value("i(vforce)")
+        self.command("alter rforce = 1e15")
+        self.set_pins(test=False, tdac=32)
+        return (top - bottom) / 63 * 1e6, operating
+
+
+def zero_crossing(x, y):
+    above = y > 0
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if changes.size == 0:
+        raise SimulationError(f"DOUTP - DOUTN does not change sign between {x[0]:.3g} and {x[-1]:.3g}")
+    if changes.size > 1:
+        raise SimulationError(f"DOUTP - DOUTN changes sign {changes.size} times")
+    index = changes[0]
+    return x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index])
+
+
+def run_trim_script(folder, name, codes, ones, trim_read, temp_c, lsb=None):
+    table = Path(folder) / f"{name}.csv"
+    table.write_text("code,ones\n" + "".join(f"{code},{one}\n" for code, one in zip(codes, ones)))
+    command = [sys.executable, "-m", "perlane.trim", str(table), "--trim-read", str(trim_read),
+               "--temp", str(temp_c)]
+    if lsb is not None:
+        command += ["--lsb", f"{lsb:.6f}", "--lsb-temp", str(LSB_TEMP_C)]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    values = {}
+    for line in run.stdout.splitlines():
+        if " = " in line:
+            key, value = line.split(" = ")
+            values[key.strip()] = float(value)
+    return run.returncode, values, run.stdout + run.stderr
+
+
+def tester_procedure(channel, folder, name, trim_read, lsb=None):
+    """Read, and read again at the TRIM the script asks for, until it gives a threshold."""
+    for attempt in range(MAX_READS):
+        codes, ones = channel.read_test_mode(trim_read)
+        status, values, text = run_trim_script(folder, f"{name}_{attempt}", codes, ones, trim_read,
+                                               channel.temp_c, lsb)
+        print(f"{name}: read at TRIM {trim_read}: " + " ".join(text.split()))
+        if status == 3:
+            trim_read = int(values["second_read_trim"])
+            continue
+        if status != 0:
+            return None, trim_read, None
+        return values["threshold_ua"], trim_read, int(values["trim"])
+    return None, trim_read, None
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    channels = []
+    try:
+        # wafer test: full scale of the test dac at 27 C on the same process corner
+        wafer = Channel(folder, "wafer", LSB_TEMP_C)
+        channels.append(wafer)
+        lsb, operating = wafer.measure_lsb_ua()
+        wafer.close()
+        print(f"measured test DAC LSB {lsb:.5f} uA at {LSB_TEMP_C:g} C, IN held at {operating:.4f} V")
+
+        channel = Channel(folder, "testmode")
+        channels.append(channel)
+        errors = []
+        for label, trim_read, measured in (("natural", 32, None),
+                                            ("plus", 32 + TRIM_SHIFT, lsb),
+                                            ("minus", 32 - TRIM_SHIFT, lsb)):
+            predicted, trim_used, _ = tester_procedure(channel, folder, label, trim_read, measured)
+            true = channel.true_threshold_ua(trim_used)
+            if predicted is None:
+                print(f"{label}: the trim script gave no threshold, true threshold {true:.4f} uA")
+                return 1
+            errors.append(abs(predicted - true))
+            print(f"{label}: TRIM {trim_used}, predicted {predicted:.4f} uA, true {true:.4f} uA, "
+                  f"error {predicted - true:+.4f} uA")
+        print(f"error_ua = {max(errors):.5f}")
+        return 0
+    except SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        for channel in channels:
+            channel.close()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and again later from the requirements and the plan alone. Each row below is a fault that could be shown with a concrete case, the fix taken into the design, and the bench or test that now covers it. No limit of the specification was eased for any of them.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The TIA output was taken at the follower emitter F, one Vbe above ground. The input_stage emitters then sit near 45 mV, no tail current source works, and the comparator fails at every corner.
+     - blocking
+     - X is the collector of the cascode Q2, at 2 Vbe, and drives input_stage. F drives only Rf.
+     - prbs and soa benches at every corner they run; DC node table in the datasheet
+   * - R2
+     - With a 0.21 V drop across Rc the loop gain is 6.4 at every corner and the bandwidth 2.6 to 3.2 GHz, below the bandwidth limit everywhere.
+     - blocking
+     - PTAT drop of 0.34 V at 27 C with Rc near 100 Ohm, so the loop gain is about 10. VT rises to 1.94 V typical.
+     - ac bench at every corner; soa and startup benches
+   * - R3
+     - Twelve Q1 instances add about 0.1 pF that the input capacitance budget left out, so C_T is 0.36 pF and a single pole gives 2.9 GHz at slow_hot.
+     - serious
+     - C_T and the Personick current restated from simulated figures; the second pole at X is placed near 6 GHz for a loop Q near 0.7.
+     - ac and stability benches (fast_cold in particular); Personick calculation in the datasheet
+   * - R4
+     - input_stage draws its XF-side base current through the reference filter. Through 1 kOhm at slow_hot that is 1.7 to 2.3 uA input-referred, growing as T squared, which the PTAT trim does not follow.
+     - serious
+     - Filter resistor near 100 Ohm with 16 pF (corner near 100 MHz), so the term stays below 0.2 uA.
+     - testmode bench at every corner; noise and trim benches
+   * - R5
+     - A sample with a +4.2 uA threshold reads low across the test range, moves TRIM to 16, toggles near +1.0 uA, and a formula anchored to code 32 returns 27 instead of 11.
+     - serious
+     - TRIM_new = TRIM_read - round(I_th / LSB_trim). The second read moves TRIM 16 codes down when every read is low and up when every read is high. A clamp is a failure.
+     - trim script tests at +4.5 and -4.5 uA with known answers; trim bench
+   * - R6
+     - The test DAC LSB follows the rppd sheet spread (about 10 %), so a bcs die at 105 C with a 2 uA threshold is predicted about 0.33 uA off.
+     - serious
+     - The tester measures the test DAC full scale once at wafer test and the trim script uses that LSB.
+     - testmode bench, thresholds moved to about +3 and -3 uA by TRIM, at every corner
+   * - R7
+     - The offset estimate left out the area spread's effect on re, so sigma is about 1.6 uA input-referred rather than 1.35 uA, and about 2 % of dies need a second read.
+     - minor
+     - Sigma restated; the second read is part of the trim procedure.
+     - trim bench over 30 mismatch samples; trim script tests of R5
+   * - R8
+     - The photodiode's 20 Ohm series resistance adds about 108 nA rms over 3.5 GHz and was missing from the noise budget.
+     - minor
+     - Added to the budget and to the photodiode model of every bench.
+     - noise bench
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The test DAC is PTAT, but the LSB measured at wafer test was used unchanged at any later read. An LSB of 0.12 uA measured at 27 C, read at 105 C on a die with a 3.0 uA threshold, is really 0.151 uA, so the prediction is 0.6 uA low. A testmode bench that measures the LSB at its own corner's temperature never shows this.
+     - serious
+     - The measured LSB is stored with its measurement temperature, and the trim script scales it by the ratio of absolute temperatures at every read. The testmode bench measures the LSB at 27 C on the same process corner and predicts at the corner's own temperature.
+     - trim script test of that case; testmode bench at the hot and cold corners
+   * - S2
+     - Transimpedance, bandwidth and input noise are binding on the extracted netlist, but the only sign-off configuration is of kind models, which never extracts. About 30 % of added wiring capacitance on X would take slow_hot below the bandwidth limit while the schematic row still passes.
+     - serious
+     - A configuration of kind analog for the drawn tia and input_stage, holding transimpedance, bandwidth, input_noise and noise_density on the extracted netlist at all five corners with the same limits.
+     - not built yet: the layouts and that configuration are on the pending list
