@@ -2,17 +2,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := ac noise prbs soa dacs testmode trim stability startup
 
-.PHONY: all build test pytest signoff validate $(BENCHES) plots clean
+.PHONY: all setup build test pytest signoff validate $(BENCHES) plots clean
 
 all: build
 
 build: validate
-	python3 -m perlane.prbs --check benches/prbs7.inc
+	mkdir -p build/generated
+	python3 -m perlane.prbs build/generated/prbs7_photo.inc
+	cmp build/generated/prbs7_photo.inc benches/prbs7_photo.inc
+
+setup:
+	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
 
 validate:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
-test: build pytest signoff
+test: setup build pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -23,7 +28,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-$(BENCHES):
+$(BENCHES): setup
 	signoff sim signoff/receiver.toml $@ --corner $(CORNER)
 
 plots:

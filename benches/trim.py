@@ -16,7 +16,7 @@ def main():
 
         _, trim_read, trim_new = tester_procedure(channel, folder, "read", 32)
         if trim_new is None:
-            # the die keeps its reset code, so the row sees the untrimmed threshold
+            # an untrimmable die is left at TRIM 32, so the row sees its untrimmed threshold
             print("the trim script gave no code, TRIM stays at 32")
             trim_new = 32
         trimmed = channel.true_threshold_ua(trim_new) if trim_new != 32 else untrimmed
