@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := ac noise prbs soa dacs testmode trim stability startup
 
-.PHONY: all setup build test pytest signoff validate $(BENCHES) plots clean
+.PHONY: all setup build test pytest signoff validate $(BENCHES) crossings plots clean
 
 all: build
 
@@ -31,8 +31,19 @@ signoff:
 $(BENCHES): setup
 	signoff sim signoff/receiver.toml $@ --corner $(CORNER)
 
-plots:
-	python3 doc/plots.py
+CROSSINGS := fast_hot_low,slow_fast_passives,fast_slow_passives
+
+crossings: setup
+	@for bench in ac noise stability startup dacs testmode prbs; do \
+	  signoff sim crossings/receiver.toml $$bench --corner $(CROSSINGS) -j 3 || exit 1; \
+	done
+
+plots: setup
+	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
+	signoff sim signoff/receiver.toml ac --corner tt
+	signoff sim signoff/receiver.toml noise --corner tt
+	signoff sim signoff/receiver.toml prbs --corner tt
+	PYTHONPATH=. python3 doc/plots.py
 
 clean:
 	rm -rf build

@@ -9,34 +9,27 @@ cpd PDA VCC 0.25p
 rpd PDA IN 20
 ipd VCC PDA dc 0 ac 1
 
-* pins, test low and both dacs at code 32
-rtest TEST GND 1k
-vtd5 TD5 GND {vdd}
-rtd5 TD5 TDAC5 1k
-rtd4 TDAC4 GND 1k
-rtd3 TDAC3 GND 1k
-rtd2 TDAC2 GND 1k
-rtd1 TDAC1 GND 1k
-rtd0 TDAC0 GND 1k
-vtr5 TR5 GND {vdd}
-rtr5 TR5 TRIM5 1k
-rtr4 TRIM4 GND 1k
-rtr3 TRIM3 GND 1k
-rtr2 TRIM2 GND 1k
-rtr1 TRIM1 GND 1k
-rtr0 TRIM0 GND 1k
+.include benches/idle_pins.inc
 
-* cdr input
-cload DOUTP DOUTN 150f
-cloadp DOUTP GND 20f
-cloadn DOUTN GND 20f
+.include benches/cdr_load.inc
 
 xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
 
-.save v(xdut.xch.x) v(xdut.xch.xf)
+.save v(xdut.xch.x) v(xdut.xch.xf) v(in) v(xdut.f) v(xdut.xch.xr) v(xdut.vt) v(xdut.xch.vcas) i(vcc)
 
 .control
+op
+let in_v = v(in)
+let f_v = v(xdut.f)
+let x_v = v(xdut.xch.x)
+let xr_v = v(xdut.xch.xr)
+let xf_v = v(xdut.xch.xf)
+let vt_v = v(xdut.vt)
+let vcas_v = v(xdut.xch.vcas) i(vcc)
+let supply_ma = -i(vcc)*1e3
+print in_v f_v x_v xr_v xf_v vt_v vcas_v supply_ma
+
 ac dec 100 1e6 30e9
 let zt = db(v(xdut.xch.x) - v(xdut.xch.xf))
 meas ac zt_dbohm find zt at=10e6
@@ -44,6 +37,9 @@ let ztcut = zt_dbohm - 3
 meas ac bw when zt=ztcut fall=1
 let bw_ghz = bw/1e9
 print bw_ghz
+set wr_singlescale
+set wr_vecnames
+wrdata ac_zt.txt zt
 .endc
 
 .end

@@ -24,27 +24,9 @@ irep GND FBR dc 0 ac 0
 cpd PDA VCC 0.25p
 rpd PDA IN 20
 
-* pins, test low and both dacs at code 32
-vlo PINLO GND 0
-vhi PINHI GND {vdd}
-rtest PINLO TEST 1k
-rtdac5 PINHI TDAC5 1k
-rtdac4 PINLO TDAC4 1k
-rtdac3 PINLO TDAC3 1k
-rtdac2 PINLO TDAC2 1k
-rtdac1 PINLO TDAC1 1k
-rtdac0 PINLO TDAC0 1k
-rtrim5 PINHI TRIM5 1k
-rtrim4 PINLO TRIM4 1k
-rtrim3 PINLO TRIM3 1k
-rtrim2 PINLO TRIM2 1k
-rtrim1 PINLO TRIM1 1k
-rtrim0 PINLO TRIM0 1k
+.include benches/idle_pins.inc
 
-* cdr input
-cload DOUTP DOUTN 150f
-cloadp DOUTP GND 20f
-cloadn DOUTN GND 20f
+.include benches/cdr_load.inc
 
 xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR channel

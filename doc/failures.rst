@@ -6,7 +6,7 @@ Each entry is a failure met while designing the first cut, with its cause and th
 TIA bandwidth short with the planned collector load
 ---------------------------------------------------
 
-With Rc at 100 Ohm and a 0.34 V drop, the ac testbench gave 3.40 GHz at tt and 3.39 GHz at slow_hot, below the 3.5 GHz limit. The loop gain was about 7 to 9 rather than 10, because beta near 800 puts r_pi of the twelve Q1 instances beside Rf, and the loop was over-damped. Rc is now 142 Ohm with a PTAT drop of 0.47 V at 27 C, which keeps Q1 at the Personick current and gives 4.96 GHz at tt and 4.16 GHz at slow_hot. VT rises to about 2.09 V, so the regulator has 0.925 V of headroom at 3.0 V and -40 C instead of the planned 0.95 V; it still regulates there.
+With Rc at 100 Ohm and a 0.34 V drop, the ac testbench gave 3.40 GHz at tt and 3.39 GHz at slow_hot, below the 3.5 GHz limit. The loop gain was about 7 to 9 rather than 10, because beta near 800 puts r_pi of the twelve Q1 instances beside Rf, and the loop was over-damped. Rc is now 142 Ohm with a PTAT drop of 0.47 V at 27 C, which keeps Q1 at the Personick current and gives 4.96 GHz at tt and 4.16 GHz at slow_hot. VT rises to about 2.09 V, so the regulator has 0.925 V of headroom at 3.0 V and -40 C instead of the planned 0.95 V, and it still regulates there.
 
 Noise and bandwidth lost through VCAS
 -------------------------------------
@@ -32,6 +32,31 @@ Output buffer loading the second limiter
 ----------------------------------------
 
 Nx=4 buffer devices cut the second limiter to 8 GHz through their Miller capacitance. The buffer pair is now Nx=2, which gives 12 to 15 GHz.
+
+Reference filter resistor twice its value
+-----------------------------------------
+
+The first top cell drew the filter resistor as rppd w=2u l=1.2u, which the kit models at about 189 Ohm once its end resistance is counted, not the 100 Ohm that keeps the input_stage base current below 0.2 uA input-referred. It is now w=4u l=1.3u, about 101 Ohm.
+
+Test DAC slow to solve with its bits switched off
+-------------------------------------------------
+
+The first current_dac switched unused bits off. A switched-off PMOS drain then floated to VCC and the sum node floated while the DAC was disabled, so every code change needed gmin stepping and one test-mode read took 110 to 270 s. The DAC now steers each bit either into the sum node or to ground, with an inverter a bit, and parks the sum node at ground while EN is low.
+
+Test-mode reads slow in the whole channel
+-----------------------------------------
+
+Even with the steering DAC, each code step of the whole channel needed gmin stepping (about 1 to 9 s a step), so stepping all 64 codes made the trim testbench too long for 30 samples. The testbenches now find the toggle point by successive approximation (codes 0 and 63, then bisection), about eight reads a search. The trim script takes any set of codes, so the same script serves a tester that steps every code.
+
+Temperature change lost the operating point
+-------------------------------------------
+
+Measuring the test DAC LSB at 27 C inside the same ngspice session as the corner's own temperature (``option temp=27``) lost the operating point at the slow corners, with ngspice reporting trouble at the bias core. The wafer-test measurement now runs in its own ngspice process, with the header's temperature replaced.
+
+Forcing IN with a source
+------------------------
+
+Holding IN at its operating voltage with a 1 mOhm source in the whole channel failed at slow_cold (timestep too small in the operating point). The LSB is now measured with the TIA itself holding IN and a zero-volt ammeter in series with the test DAC output.
 
 Testbench traps
 ---------------

@@ -10,39 +10,10 @@ from perlane import vce
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The stand-in npn13G2 is a resistor, so every Vce is known without the PDK.
-CELLS = """\
-.subckt npn13G2 c b e bn Nx=1
-rce c e 1k
-rbe b e 1meg
-.ends npn13G2
+# the stand-in npn13G2 is a resistor, so every Vce is known without the PDK
+CELLS = (ROOT / "tests/cases/vce_cells.spice").read_text()
 
-.subckt pair VT GND INP OUTP
-xq1 VT INP MID GND npn13G2 Nx=1
-xq2 MID INP
-+ GND GND npn13G2 Nx=2
-rmid MID GND 1k
-.ends pair
-"""
-
-DECK = """\
-* vce scan check
-.include cells.spice
-.subckt top VCC GND
-xa VCC GND VCC OUT1 pair
-rload VCC TAP 3k
-xsingle TAP VCC GND GND npn13G2 Nx=1
-.ends top
-vvcc VCC GND pwl(0 0 1n {top_volts})
-xdut VCC GND top
-.tran 10p 1n
-.control
-run
-set filetype=binary
-write soa.raw
-.endc
-.end
-"""
+DECK = (ROOT / "tests/cases/vce_run.sp").read_text()
 
 
 def write_deck(folder, top_volts):

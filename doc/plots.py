@@ -1,0 +1,92 @@
+"""Datasheet plots from the tt runs of the ac, noise and prbs testbenches (make plots)."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from perlane.eye import read_info, read_wave
+
+RUNS = Path("build/signoff")
+FIGURES = Path("doc/figures")
+
+
+def run_folder(bench, corner="tt"):
+    folder = RUNS / f"receiver.sim.{bench}" / "spec" / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"plots: no {bench} run at {corner} in {folder}; run make {bench} first")
+    return folder
+
+
+def read_columns(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.shape[1] != len(names):
+        raise SystemExit(f"plots: {path} has {len(names)} names but {rows.shape[1]} columns")
+    return dict(zip(names, rows.T))
+
+
+def transimpedance():
+    data = read_columns(run_folder("ac") / "ac_zt.txt")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.semilogx(data["frequency"], data["zt"])
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("X - XF over photocurrent (dBOhm)")
+    axes.set_ylim(40, 70)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "transimpedance_tt.png", dpi=100)
+
+
+def noise_density():
+    data = read_columns(run_folder("noise") / "noise_density.txt")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.semilogx(data["frequency"], data["inoise_spectrum"] * 1e12)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/rtHz)")
+    axes.set_ylim(bottom=0)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "noise_density_tt.png", dpi=100)
+
+
+def eye():
+    folder = run_folder("prbs")
+    columns = read_wave(folder / "prbs_wave.txt")
+    tbit, lead, _ = read_info(folder / "prbs_info.txt")
+    time = columns["time"]
+    judged = time >= lead * tbit
+    traces = [
+        ("comparator output L2P - L2N", columns["v(xdut.xch.l2p)"] - columns["v(xdut.xch.l2n)"]),
+        ("DOUTP - DOUTN into the CDR load", columns["v(doutp)"] - columns["v(doutn)"]),
+    ]
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, (title, signal) in zip(axes, traces):
+        phase = np.mod(time[judged], 2 * tbit) * 1e12
+        order = np.argsort(time[judged])
+        breaks = np.flatnonzero(np.diff(phase[order]) < 0) + 1
+        for piece_time, piece_signal in zip(np.split(phase[order], breaks), np.split(signal[judged][order], breaks)):
+            axis.plot(piece_time, piece_signal * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time (ps)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("differential (mV)")
+    figure.tight_layout()
+    figure.savefig(FIGURES / "eye_tt.png", dpi=100)
+
+
+def main():
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    transimpedance()
+    noise_density()
+    eye()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,16 @@
+* vce scan check
+.include cells.spice
+.subckt top VCC GND
+xa VCC GND VCC OUT1 pair
+rload VCC TAP 3k
+xsingle TAP VCC GND GND npn13G2 Nx=1
+.ends top
+vvcc VCC GND pwl(0 0 1n {top_volts})
+xdut VCC GND top
+.tran 10p 1n
+.control
+run
+set filetype=binary
+write soa.raw
+.endc
+.end
