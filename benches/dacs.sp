@@ -1,13 +1,10 @@
-every code of the test and trim dacs, current into the tia inputs
+every code of the test and trim dacs, current into the tia inputs of the channel
 
-* bias, regulator and both tias as in the channel, each dac feeding its tia through an ammeter
+.include netlist/receiver.spice
+
 vcc VCC GND {vdd}
-xbias VCC GND VT VCAS VTREF VBN IREFT IREFR bias
-xreg VCC GND VTREF VT VT VBN regulator
-xtia VT GND IN X F F VCAS VBN tia
-xtiar VT GND INR XR FR FR VCAS VBN tia
-xtdac VCC GND TOUT TEST D5 D4 D3 D2 D1 D0 IREFT current_dac
-xrdac VCC GND ROUT VCC D5 D4 D3 D2 D1 D0 IREFR current_dac
+
+* each dac feeds its tia through an ammeter
 vtest_in TOUT IN 0
 vtrim_in ROUT INR 0
 
@@ -25,12 +22,23 @@ bd3 B3 GND v = {vdd}*(floor((v(CODE)+0.25)/8) - 2*floor((v(CODE)+0.25)/16))
 bd2 B2 GND v = {vdd}*(floor((v(CODE)+0.25)/4) - 2*floor((v(CODE)+0.25)/8))
 bd1 B1 GND v = {vdd}*(floor((v(CODE)+0.25)/2) - 2*floor((v(CODE)+0.25)/4))
 bd0 B0 GND v = {vdd}*(floor((v(CODE)+0.25)/1) - 2*floor((v(CODE)+0.25)/2))
-rd5 B5 D5 1k
-rd4 B4 D4 1k
-rd3 B3 D3 1k
-rd2 B2 D2 1k
-rd1 B1 D1 1k
-rd0 B0 D0 1k
+rtdac5 B5 TDAC5 1k
+rtdac4 B4 TDAC4 1k
+rtdac3 B3 TDAC3 1k
+rtdac2 B2 TDAC2 1k
+rtdac1 B1 TDAC1 1k
+rtdac0 B0 TDAC0 1k
+rtrim5 B5 TRIM5 1k
+rtrim4 B4 TRIM4 1k
+rtrim3 B3 TRIM3 1k
+rtrim2 B2 TRIM2 1k
+rtrim1 B1 TRIM1 1k
+rtrim0 B0 TRIM0 1k
+
+.include benches/cdr_load.inc
+
+xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR TOUT ROUT INR channel
 
 .save i(vtest_in) i(vtrim_in) v(IN) v(INR)
 

@@ -29,7 +29,7 @@ rpd PDA IN 20
 .include benches/cdr_load.inc
 
 xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR IN INR INR channel
 
 .save v(F) v(FB) v(FR) v(FBR) v(VT) v(VS) v(xdut.x) v(IN) i(vsig) i(vrep) i(vreg)
 

@@ -36,10 +36,7 @@ vtest TESTS GND 0
 rtest TESTS TEST 1k
 {pins}
 
-* cdr input
-cload DOUTP DOUTN 150f
-cloadp DOUTP GND 20f
-cloadn DOUTN GND 20f
+.include {root}/benches/cdr_load.inc
 
 xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
@@ -53,21 +50,26 @@ WAFER_DECK = """\
 test dac full scale at wafer test, into the tia input at its operating voltage
 .include {header}
 .include {netlist}
+.include {root}/netlist/receiver.spice
 
 vcc VCC GND {{vdd}}
-xbias VCC GND VT VCAS VTREF VBN IREFT IREFR bias
-xreg VCC GND VTREF VT VT VBN regulator
-xtia VT GND IN X F F VCAS VBN tia
-xtiar VT GND INR XR FR FR VCAS VBN tia
-xtdac VCC GND TOUT TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0 IREFT current_dac
-xrdac VCC GND INR VCC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFR current_dac
-vforce TOUT IN 0
+
+* photodiode, dark
 cpd PDA VCC 0.25p
 rpd PDA IN 20
 
+* the test dac feeds the tia through an ammeter
+vforce TOUT IN 0
+
+* pins through 1 kohm, test high
 vtest TESTS GND {{vdd}}
 rtest TESTS TEST 1k
 {pins}
+
+.include {root}/benches/cdr_load.inc
+
+xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR TOUT INR INR channel
 
 .save v(IN) i(vforce)
 .end

@@ -56,7 +56,7 @@ Measuring the test DAC LSB at 27 C inside the same ngspice session as the corner
 Forcing IN with a source
 ------------------------
 
-Holding IN at its operating voltage with a 1 mOhm source in the whole channel failed at slow_cold (timestep too small in the operating point). The LSB is now measured with the TIA itself holding IN and a zero-volt ammeter in series with the test DAC output.
+Holding IN at its operating voltage with a 1 mOhm source in the whole channel failed at slow_cold (timestep too small in the operating point). The LSB is now measured in the whole channel with the TIA itself holding IN and a zero-volt ammeter in series with the test DAC output, which the channel cell brings out as a port.
 
 Testbench traps
 ---------------

@@ -1,12 +1,13 @@
 .subckt receiver VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xch VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR IN INR INR channel
 .ends receiver
 
-* the channel with its three feedback loops open, for loop-gain probes
+* the channel with its three feedback loops and both dac outputs open, for loop-gain
+* probes and dac current measurements
 .subckt channel VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR TOUT ROUT INR
 
 * bias and supply
 xbias VCC GND VT VCAS VTREF VBN IREFT IREFR bias
@@ -33,8 +34,8 @@ xl2 VT GND L1P L1N L2P L2N VBN limiter_stage
 xbuf VT GND L2P L2N DOUTP DOUTN VBN output_buffer
 
 * test and trim dacs
-xtdac VCC GND IN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0 IREFT current_dac
-xrdac VCC GND INR VCC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFR current_dac
+xtdac VCC GND TOUT TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0 IREFT current_dac
+xrdac VCC GND ROUT VCC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFR current_dac
 
 * wire load estimates
 cwin IN GND 10f
