@@ -1,8 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := ac noise prbs soa dacs testmode trim stability startup
+BENCHES := ac noise prbs prbs_ripple prbs_overload soa dacs testmode trim stability startup
 
-.PHONY: all setup build test pytest signoff validate $(BENCHES) crossings plots clean
+.PHONY: all setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr clean
 
 all: build
 
@@ -14,10 +14,14 @@ build: validate
 setup:
 	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
 
+layout: setup
+	python3 layout/tia.py build/layout/tia.gds
+	python3 layout/input_stage.py build/layout/input_stage.gds
+
 validate:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
-test: setup build pytest signoff
+test: setup build layout pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -28,22 +32,28 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim signoff/receiver.toml $@ --corner $(CORNER)
 
 CROSSINGS := fast_hot_low,slow_fast_passives,fast_slow_passives
 
-crossings: setup
+crossings: setup layout
 	@for bench in ac noise stability startup dacs testmode prbs; do \
 	  signoff sim crossings/receiver.toml $$bench --corner $(CROSSINGS) -j 3 || exit 1; \
 	done
 
-plots: setup
+plots: setup layout
 	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
 	signoff sim signoff/receiver.toml ac --corner tt
 	signoff sim signoff/receiver.toml noise --corner tt
 	signoff sim signoff/receiver.toml prbs --corner tt
 	PYTHONPATH=. python3 doc/plots.py
+	python3 doc/layout_plots.py
+
+psrr: setup layout
+	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
+	signoff sim records/receiver.toml psrr --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
+	PYTHONPATH=. python3 doc/plots.py psrr
 
 clean:
 	rm -rf build

@@ -1,19 +1,27 @@
 transimpedance and bandwidth of the channel, x minus xf over the photocurrent
 
+* every cell's schematic, so that a configuration which lists one drawn cell gets the rest
+.include netlist/bias.spice
+.include netlist/regulator.spice
+.include netlist/tia.spice
+.include netlist/input_stage.spice
+.include netlist/limiter_stage.spice
+.include netlist/output_buffer.spice
+.include netlist/current_dac.spice
 .include netlist/receiver.spice
 
 vcc VCC GND {vdd}
 
 * photodiode, 0.25 pf with 20 ohm in series
-cpd PDA VCC 0.25p
+cpd PDA VPD 0.25p
 rpd PDA IN 20
-ipd VCC PDA dc 0 ac 1
+ipd VPD PDA dc 0 ac 1
 
 .include benches/idle_pins.inc
 
 .include benches/cdr_load.inc
 
-xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
 
 .save v(xdut.xch.x) v(xdut.xch.xf) v(in) v(xdut.f) v(xdut.xch.xr) v(xdut.vt) v(xdut.xch.vcas) i(vcc)

@@ -9,7 +9,7 @@ vtest_in TOUT IN 0
 vtrim_in ROUT INR 0
 
 * photodiode, dark
-cpd PDA VCC 0.25p
+cpd PDA VPD 0.25p
 rpd PDA IN 20
 
 * pins, one code source sets both dacs through 1 kohm
@@ -37,7 +37,7 @@ rtrim0 B0 TRIM0 1k
 
 .include benches/cdr_load.inc
 
-xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR TOUT ROUT INR channel
 
 .save i(vtest_in) i(vtrim_in) v(IN) v(INR)

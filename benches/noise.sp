@@ -5,15 +5,15 @@ integrated input noise of the channel, x minus xf referred to the photocurrent
 vcc VCC GND {vdd}
 
 * photodiode, 0.25 pf with 20 ohm in series
-cpd PDA VCC 0.25p
+cpd PDA VPD 0.25p
 rpd PDA IN 20
-ipd VCC PDA dc 0 ac 1
+ipd VPD PDA dc 0 ac 1
 
 .include benches/idle_pins.inc
 
 .include benches/cdr_load.inc
 
-xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
 
 

@@ -21,14 +21,14 @@ vrep FBR FR dc 0 ac 0
 irep GND FBR dc 0 ac 0
 
 * photodiode, dark
-cpd PDA VCC 0.25p
+cpd PDA VPD 0.25p
 rpd PDA IN 20
 
 .include benches/idle_pins.inc
 
 .include benches/cdr_load.inc
 
-xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR IN INR INR channel
 
 .save v(F) v(FB) v(FR) v(FBR) v(VT) v(VS) v(xdut.x) v(IN) i(vsig) i(vrep) i(vreg)

@@ -5,9 +5,9 @@ start-up of the channel from an all-zero state, vcc ramped in 1 us
 vcc VCC GND pwl(0 0 1u {vdd})
 
 * photodiode, dark
-cpd PDA VCC 0.25p
+cpd PDA VPD 0.25p
 rpd PDA IN 20
-ipd VCC PDA dc 0
+ipd VPD PDA dc 0
 
 * pins follow the supply, test low and both dacs at code 32
 rtest TEST GND 1k
@@ -31,7 +31,7 @@ cload DOUTP DOUTN 150f
 cloadp DOUTP GND 20f
 cloadn DOUTN GND 20f
 
-xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
 
 .save v(xdut.vt) v(xdut.xch.x)

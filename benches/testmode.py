@@ -27,9 +27,12 @@ test mode of the channel, driven by a tester script
 vcc VCC GND {{vdd}}
 
 * photodiode, 0.25 pf with 20 ohm in series
-cpd PDA VCC 0.25p
+cpd PDA VPD 0.25p
 rpd PDA IN 20
-ipd VCC PDA dc 0
+ipd VPD PDA dc 0
+
+* the test dac feeds the tia through an ammeter, for the full-scale read at wafer test
+vforce TOUT IN 0
 
 * pins through 1 kohm, codes set from one source each
 vtest TESTS GND 0
@@ -38,40 +41,10 @@ rtest TESTS TEST 1k
 
 .include {root}/benches/cdr_load.inc
 
-xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
-
-.save v(DOUTP) v(DOUTN)
-.end
-"""
-
-
-WAFER_DECK = """\
-test dac full scale at wafer test, into the tia input at its operating voltage
-.include {header}
-.include {netlist}
-.include {root}/netlist/receiver.spice
-
-vcc VCC GND {{vdd}}
-
-* photodiode, dark
-cpd PDA VCC 0.25p
-rpd PDA IN 20
-
-* the test dac feeds the tia through an ammeter
-vforce TOUT IN 0
-
-* pins through 1 kohm, test high
-vtest TESTS GND {{vdd}}
-rtest TESTS TEST 1k
-{pins}
-
-.include {root}/benches/cdr_load.inc
-
-xdut VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR TOUT INR INR channel
 
-.save v(IN) i(vforce)
+.save v(DOUTP) v(DOUTN) v(IN) i(vforce)
 .end
 """
 
@@ -92,7 +65,7 @@ class SimulationError(Exception):
 class Channel:
     """One ngspice process in pipe mode, kept open so the kit is read once."""
 
-    def __init__(self, folder, name, temp_c=None, template=DECK):
+    def __init__(self, folder, name, temp_c=None):
         self.folder = Path(folder)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -108,7 +81,7 @@ class Channel:
             header = self.folder / f"{name}_header.spice"
             header.write_text("\n".join(f".temp {temp_c}" if line.lower().startswith(".temp") else line
                                         for line in lines) + "\n")
-        deck = template.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"],
+        deck = DECK.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"],
                            root=ROOT, pins=pin_sources("TDAC", 32) + "\n" + pin_sources("TRIM", 32))
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck)
@@ -119,6 +92,9 @@ class Channel:
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.command("set num_threads=1")
         self.command("option reltol=1e-4")
+        # every op starts from scratch, and without a shunt from each node some mismatch samples
+        # lost the bias core's self-heating node in gmin and source stepping; 1 tohm leaks pA
+        self.command("option rshunt=1e12")
 
     def command(self, text):
         marker = "@@done@@"
@@ -219,14 +195,15 @@ class Channel:
         return codes, [reads[code] for code in codes]
 
     def measure_lsb_ua(self):
-        """Test DAC full scale, codes 0 and 63, from the wafer deck's ammeter at the TIA input."""
-        self.set_pins(tdac=0)
+        """Test DAC full scale, codes 0 and 63 with TEST high, from the ammeter at the TIA input."""
+        self.set_pins(test=True, tdac=0)
         self.command("op")
         bottom = self.value("i(vforce)")
         operating = self.value("v(IN)")
         self.set_pins(tdac=63)
         self.command("op")
         top = self.value("i(vforce)")
+        self.set_pins(test=False, tdac=32)
         return (top - bottom) / 63 * 1e6, operating
 
 
@@ -278,7 +255,7 @@ def main():
     channels = []
     try:
         # wafer test: full scale of the test dac at 27 C on the same process corner
-        wafer = Channel(folder, "wafer", LSB_TEMP_C, WAFER_DECK)
+        wafer = Channel(folder, "wafer", LSB_TEMP_C)
         channels.append(wafer)
         lsb, operating = wafer.measure_lsb_ua()
         wafer.close()

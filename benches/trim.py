@@ -1,20 +1,31 @@
-"""Production trim of one mismatch sample: threshold before trim, test-mode read, trim script, threshold after."""
+"""Production flow of one mismatch sample: wafer-test LSB, test-mode read, trim, threshold after trim."""
 
 import os
 import sys
 from pathlib import Path
 
-from testmode import Channel, SimulationError, tester_procedure
+from testmode import LSB_TEMP_C, Channel, SimulationError, tester_procedure
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     channel = Channel(folder, "trim")
     try:
+        # the sample runs at the wafer-test temperature, so its own lsb is read in the same session
+        if channel.temp_c != LSB_TEMP_C:
+            raise SimulationError(f"the trim bench runs at {channel.temp_c:g} C, not at the wafer-test {LSB_TEMP_C:g} C")
+        lsb, operating = channel.measure_lsb_ua()
+        print(f"wafer-test LSB {lsb:.5f} uA, IN held at {operating:.4f} V")
+
         untrimmed = channel.true_threshold_ua(32)
         print(f"threshold at TRIM 32: {untrimmed:.4f} uA")
 
-        _, trim_read, trim_new = tester_procedure(channel, folder, "read", 32)
+        predicted, trim_read, trim_new = tester_procedure(channel, folder, "read", 32, lsb)
+        if predicted is not None:
+            read_true = untrimmed if trim_read == 32 else channel.true_threshold_ua(trim_read)
+            print(f"test mode at TRIM {trim_read}: predicted {predicted:.4f} uA, true {read_true:.4f} uA, "
+                  f"error {predicted - read_true:+.4f} uA")
+            testmode_error = abs(predicted - read_true)
         if trim_new is None:
             # an untrimmable die is left at TRIM 32, so the row sees its untrimmed threshold
             print("the trim script gave no code, TRIM stays at 32")
@@ -23,6 +34,9 @@ def main():
         print(f"last read at TRIM {trim_read}, new TRIM {trim_new}, threshold {trimmed:.4f} uA")
         print(f"trimmed_ua = {trimmed:.5f}")
         print(f"untrimmed_ua = {untrimmed:.5f}")
+        # a die that the script could not read gets no figure, so its row fails
+        if predicted is not None:
+            print(f"testmode_error_ua = {testmode_error:.5f}")
         return 0
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)

@@ -1,4 +1,5 @@
-"""Datasheet plots from the tt runs of the ac, noise and prbs testbenches (make plots)."""
+"""Datasheet plots from the tt runs of the ac, noise and prbs testbenches (make plots), and the
+supply rejection record at every corner (make psrr)."""
 
 import sys
 from pathlib import Path
@@ -13,10 +14,11 @@ from perlane.eye import read_info, read_wave
 
 RUNS = Path("build/signoff")
 FIGURES = Path("doc/figures")
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 
 
-def run_folder(bench, corner="tt"):
-    folder = RUNS / f"receiver.sim.{bench}" / "spec" / bench / corner
+def run_folder(bench, corner="tt", config="receiver"):
+    folder = RUNS / f"{config}.sim.{bench}" / "spec" / bench / corner
     if not folder.is_dir():
         raise SystemExit(f"plots: no {bench} run at {corner} in {folder}; run make {bench} first")
     return folder
@@ -80,8 +82,26 @@ def eye():
     figure.savefig(FIGURES / "eye_tt.png", dpi=100)
 
 
-def main():
+def supply_rejection():
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        data = read_columns(run_folder("psrr", corner, "records") / "psrr.txt")
+        axes.loglog(data["frequency"], data["rejection_ua"], label=corner)
+    axes.set_xlabel("VCC ripple frequency (Hz)")
+    axes.set_ylabel("input-referred (uA per V)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "supply_rejection.png", dpi=100)
+
+
+def main(argv):
     FIGURES.mkdir(parents=True, exist_ok=True)
+    if argv == ["psrr"]:
+        supply_rejection()
+        return 0
+    if argv:
+        raise SystemExit(f"plots: unknown argument {' '.join(argv)}; give none, or psrr")
     transimpedance()
     noise_density()
     eye()
@@ -89,4 +109,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,23 +1,37 @@
-.subckt receiver VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+.subckt receiver VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xch VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+xch VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR IN INR INR channel
 .ends receiver
 
 * the channel with its three feedback loops and both dac outputs open, for loop-gain
 * probes and dac current measurements
-.subckt channel VCC GND IN DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
+.subckt channel VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR TOUT ROUT INR
 
 * bias and supply
 xbias VCC GND VT VCAS VTREF VBN IREFT IREFR bias
 xreg VCC GND VTREF VT VS VBN regulator
 
+* photodiode bias, corner near 5 mhz, so supply ripple above it cannot reach in through the
+* photodiode capacitance; 1 kohm drops 0.25 v at the 250 uA overload
+xrpd VCC VPD GND rppd w=2u l=7.6u
+xcpd1 VPD GND cap_cmim w=70u l=70u
+xcpd2 VPD GND cap_cmim w=70u l=70u
+xcpd3 VPD GND cap_cmim w=70u l=70u
+xcpd4 VPD GND cap_cmim w=70u l=70u
+
 * signal and replica tia
-xtia VT GND IN X F FB VCAS VBN tia
-xtiar VT GND INR XR FR FBR VCAS VBN tia
-* photodiode dummy, keeps the replica loop equal to the signal loop
-xcpd INR VCC cap_cmim w=12.9u l=12.9u
+xtia VT GND IN X F FB VCAS VBN VFC tia
+xtiar VT GND INR XR FR FBR VCAS VBN VFCR tia
+* photodiode dummy on vpd, keeps the replica loop equal to the signal loop
+xcdum INR VPD cap_cmim w=12.9u l=12.9u
+
+* follower rails, 200 ohm drops 0.3 v of the ptat follower current at 27 c
+xrfc VT VFC GND rppd w=4u l=2.7u
+xcfc VFC GND cap_cmim w=36u l=36u
+xrfcr VT VFCR GND rppd w=4u l=2.7u
+xcfcr VFCR GND cap_cmim w=36u l=36u
 
 * reference filter, corner near 100 MHz
 * kept near 100 ohm because input_stage draws its base current through it
@@ -37,11 +51,12 @@ xbuf VT GND L2P L2N DOUTP DOUTN VBN output_buffer
 xtdac VCC GND TOUT TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0 IREFT current_dac
 xrdac VCC GND ROUT VCC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFR current_dac
 
-* wire load estimates
+* wire load estimates between blocks; the straps inside tia and input_stage come from
+* their extracted layouts, so x and xr carry only the route between the cells
 cwin IN GND 10f
 cwinr INR GND 10f
-cwx X GND 25f
-cwxr XR GND 25f
+cwx X GND 10f
+cwxr XR GND 10f
 cwxf XF GND 10f
 cwl0p L0P GND 8f
 cwl0n L0N GND 8f

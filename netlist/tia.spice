@@ -1,4 +1,4 @@
-.subckt tia VT GND IN X F FB VCAS VBN
+.subckt tia VT GND IN X F FB VCAS VBN VFC
 
 * input device q1, twelve instances at the personick current
 xq1_1 C1 IN GND GND npn13G2 Nx=1
@@ -28,22 +28,24 @@ xq2_8 X VCAS C1 GND npn13G2 Nx=1
 xrc VT X GND rppd w=10u l=5.25u
 
 * follower q3, its sink sized for 1.5 mA at the emitter voltage
-xq3_1 VT X F GND npn13G2 Nx=1
-xq3_2 VT X F GND npn13G2 Nx=1
-xq3_3 VT X F GND npn13G2 Nx=1
-xq3_4 VT X F GND npn13G2 Nx=1
-xq3_5 VT X F GND npn13G2 Nx=1
-xq3_6 VT X F GND npn13G2 Nx=1
-xq3_7 VT X F GND npn13G2 Nx=1
-xq3_8 VT X F GND npn13G2 Nx=1
-xq3_9 VT X F GND npn13G2 Nx=1
-xq3_10 VT X F GND npn13G2 Nx=1
-xq3_11 VT X F GND npn13G2 Nx=1
-xq3_12 VT X F GND npn13G2 Nx=1
-xq3_13 VT X F GND npn13G2 Nx=1
-xq3_14 VT X F GND npn13G2 Nx=1
-xq3_15 VT X F GND npn13G2 Nx=1
-xq3_16 VT X F GND npn13G2 Nx=1
+* the collectors sit on VFC, a decoupled rail below VT, so that overload current through rf
+* cannot push q3 past the vce limit
+xq3_1 VFC X F GND npn13G2 Nx=1
+xq3_2 VFC X F GND npn13G2 Nx=1
+xq3_3 VFC X F GND npn13G2 Nx=1
+xq3_4 VFC X F GND npn13G2 Nx=1
+xq3_5 VFC X F GND npn13G2 Nx=1
+xq3_6 VFC X F GND npn13G2 Nx=1
+xq3_7 VFC X F GND npn13G2 Nx=1
+xq3_8 VFC X F GND npn13G2 Nx=1
+xq3_9 VFC X F GND npn13G2 Nx=1
+xq3_10 VFC X F GND npn13G2 Nx=1
+xq3_11 VFC X F GND npn13G2 Nx=1
+xq3_12 VFC X F GND npn13G2 Nx=1
+xq3_13 VFC X F GND npn13G2 Nx=1
+xq3_14 VFC X F GND npn13G2 Nx=1
+xq3_15 VFC X F GND npn13G2 Nx=1
+xq3_16 VFC X F GND npn13G2 Nx=1
 xmsink F VBN GND GND sg13_lv_nmos w=130u l=1u ng=10
 
 * feedback resistor, 1.4 kohm

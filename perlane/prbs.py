@@ -50,9 +50,9 @@ def include_text(lead=LEAD_BITS, bits=PERIODS * PERIOD, trail=TRAIL_BITS):
         ".csparam prbs_bits={prbs_bits}",
         ".csparam prbs_trail={prbs_trail}",
         "",
-        "* photocurrent, from VCC into the photodiode anode",
+        "* photocurrent, from the photodiode cathode into its anode",
     ]
-    lines += pwl_source("iphoto", "VCC", "PDA", lead, bits, trail)
+    lines += pwl_source("iphoto", "VPD", "PDA", lead, bits, trail)
     return "\n".join(lines) + "\n"
 
 

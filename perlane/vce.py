@@ -173,6 +173,10 @@ def worst_vce(devices, vectors):
     return worst
 
 
+RUNS = ((("soa.raw",), "vce_max_v", "the prbs run"),
+        (("soa_dc_pos.raw", "soa_dc_neg.raw"), "vce_overload_v", "the overload sweeps"))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if len(sys.argv) > 1:
@@ -181,15 +185,19 @@ def main():
         print("vce: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     folder = Path(folder)
+    figures = []
     try:
         subcircuits, top = read_netlist(folder / "run.sp", Path.cwd())
         devices = bipolars(subcircuits, top)
-        vce, path = worst_vce(devices, read_raw(folder / "soa.raw"))
+        for raws, name, label in RUNS:
+            vce, path = max(worst_vce(devices, read_raw(folder / raw)) for raw in raws)
+            print(f"largest Vce over {label} at {path} among {len(devices)} npn13G2 instances")
+            figures.append((name, vce))
     except DataError as error:
         print(f"vce: {error}", file=sys.stderr)
         return 1
-    print(f"largest Vce at {path} among {len(devices)} npn13G2 instances")
-    print(f"vce_max_v = {vce:.6g}")
+    for name, vce in figures:
+        print(f"{name} = {vce:.6g}")
     return 0
 
 

@@ -49,14 +49,30 @@ def test_ngspice_run_gives_the_known_largest_vce(tmp_path):
     assert path == "xdut.xa.xq1"
 
 
-def test_main_prints_the_figure(tmp_path):
+@pytest.mark.parametrize("swapped", [False, True])
+def test_main_prints_the_figure(tmp_path, swapped):
     write_deck(tmp_path, 3.0)
+    if swapped:
+        deck = tmp_path / "run.sp"
+        text = deck.read_text().replace("dc vvcc 0 4.5", "dc vvcc 0 @@").replace("dc vvcc 0 3.0", "dc vvcc 0 4.5")
+        deck.write_text(text.replace("dc vvcc 0 @@", "dc vvcc 0 3.0"))
     simulate(tmp_path)
     done = subprocess.run([sys.executable, "-m", "perlane.vce", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     figures = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
-    assert [name for name, _ in figures] == ["vce_max_v"]
+    # one dc sweep reaches 4.5 V, 1.5 times the transient's supply, the other 3.0 V
+    assert [name for name, _ in figures] == ["vce_max_v", "vce_overload_v"]
     assert float(figures[0][1]) == pytest.approx(2.0, rel=1e-3)
+    assert float(figures[1][1]) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_missing_sweep_exits_nonzero(tmp_path):
+    write_deck(tmp_path, 3.0)
+    simulate(tmp_path)
+    (tmp_path / "soa_dc_neg.raw").unlink()
+    done = subprocess.run([sys.executable, "-m", "perlane.vce", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
 
 
 def vectors(**columns):

@@ -12,5 +12,9 @@ xdut VCC GND top
 run
 set filetype=binary
 write soa.raw
+dc vvcc 0 4.5 0.75
+write soa_dc_pos.raw
+dc vvcc 0 3.0 0.75
+write soa_dc_neg.raw
 .endc
 .end
