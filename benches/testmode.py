@@ -18,6 +18,11 @@ FINE_SPAN_UA = 0.3
 FINE_STEP_UA = 0.01
 MAX_READS = 3
 
+# shunt from every node to ground for each attempt at a solution, the later ones in a new session
+SHUNTS = ("1e12", "1e12", "1e10")
+VT_RANGE = (1.9, 2.3)
+VT_TOLERANCE = 0.01
+
 DECK = """\
 test mode of the channel, driven by a tester script
 .include {header}
@@ -44,7 +49,7 @@ rtest TESTS TEST 1k
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR TOUT INR INR channel
 
-.save v(DOUTP) v(DOUTN) v(IN) i(vforce)
+.save v(DOUTP) v(DOUTN) v(IN) v(VT) i(vforce)
 .end
 """
 
@@ -87,14 +92,25 @@ class Channel:
         self.deck.write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
         self.data = self.folder / f"{name}.data"
+        self.sources = {}
+        self.process = None
+        self.start(SHUNTS[0])
+        self.vt = None
+        self.solve("op")
+        self.vt = self.value("v(VT)")
+
+    def start(self, shunt):
+        """A new ngspice session on the same deck, with the sources as they were last set."""
+        self.stop()
+        self.log.write(f"# new session, rshunt={shunt}\n")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.command("set num_threads=1")
         self.command("option reltol=1e-4")
-        # every op starts from scratch, and without a shunt from each node some mismatch samples
-        # lost the bias core's self-heating node in gmin and source stepping; 1 tohm leaks pA
-        self.command("option rshunt=1e12")
+        self.command(f"option rshunt={shunt}")
+        for source, value in self.sources.items():
+            self.command(f"alter {source} dc={value}")
 
     def command(self, text):
         marker = "@@done@@"
@@ -121,8 +137,44 @@ class Channel:
                 raise SimulationError(f"ngspice: {line} (during '{text}')")
         return lines
 
-    def close(self):
-        if self.process.poll() is None:
+    def solve(self, analysis):
+        """Run an op or dc analysis, in a new session if the first attempt fails.
+
+        Every op and every first dc point starts from scratch, and whether gmin and source
+        stepping find the bias point depends on what the session solved before. Some mismatch
+        samples lost the bias core's self-heating node there, and one fast_cold sweep settled in a
+        false state with VT near 2.9 V. A new session with the same sources solved both, so a
+        failed or false solution is tried again there. The shunt of 1 TOhm (10 GOhm at the last
+        attempt) from every node leaks at most a fraction of a nanoamp."""
+        failures = []
+        for attempt, shunt in enumerate(SHUNTS):
+            if attempt:
+                self.start(shunt)
+            try:
+                self.command(analysis)
+            except SimulationError as error:
+                failures.append(f"attempt {attempt + 1}: {error}")
+                continue
+            low, high = self.value("vecmin(v(VT))"), self.value("vecmax(v(VT))")
+            if self.vt is None:
+                expected = f"{VT_RANGE[0]} to {VT_RANGE[1]} V"
+                valid = VT_RANGE[0] < low and high < VT_RANGE[1]
+            else:
+                expected = f"{self.vt:.4f} V"
+                valid = abs(low - self.vt) < VT_TOLERANCE and abs(high - self.vt) < VT_TOLERANCE
+            if valid:
+                if attempt:
+                    print(f"'{analysis}' solved at attempt {attempt + 1} after: " + "; ".join(failures))
+                return
+            failures.append(f"attempt {attempt + 1}: VT from {low:.4f} to {high:.4f} V against {expected}")
+        raise SimulationError(f"'{analysis}' found no valid solution: " + "; ".join(failures))
+
+    def alter(self, source, value):
+        self.sources[source] = value
+        self.command(f"alter {source} dc={value}")
+
+    def stop(self):
+        if self.process is not None and self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
@@ -130,19 +182,22 @@ class Channel:
             except (OSError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
+
+    def close(self):
+        self.stop()
         if not self.log.closed:
             self.log.close()
 
     def set_pins(self, test=None, tdac=None, trim=None):
         if test is not None:
-            self.command(f"alter vtest dc={self.vdd if test else 0}")
+            self.alter("vtest", self.vdd if test else 0)
         for pin, code in (("tdac", tdac), ("trim", trim)):
             if code is not None:
                 for bit in range(6):
-                    self.command(f"alter v{pin}{bit} dc={self.vdd if int(code) >> bit & 1 else 0}")
+                    self.alter(f"v{pin}{bit}", self.vdd if int(code) >> bit & 1 else 0)
 
     def sweep(self, source, start, stop, step, expression):
-        self.command(f"dc {source} {start} {stop} {step}")
+        self.solve(f"dc {source} {start} {stop} {step}")
         self.data.unlink(missing_ok=True)
         self.command(f"wrdata {self.data} {expression}")
         table = np.loadtxt(self.data, ndmin=2)
@@ -166,12 +221,12 @@ class Channel:
         centre = zero_crossing(current, output)
         low, high = centre - FINE_SPAN_UA * 1e-6, centre + FINE_SPAN_UA * 1e-6
         current, output = self.sweep("ipd", low, high, FINE_STEP_UA * 1e-6, "v(DOUTP)-v(DOUTN)")
-        self.command("alter ipd dc=0")
+        self.alter("ipd", 0)
         return zero_crossing(current, output) * 1e6
 
     def read_code(self, code):
         self.set_pins(tdac=code)
-        self.command("op")
+        self.solve("op")
         return int(self.value("v(DOUTP)-v(DOUTN)") > 0)
 
     def read_test_mode(self, trim):
@@ -197,11 +252,11 @@ class Channel:
     def measure_lsb_ua(self):
         """Test DAC full scale, codes 0 and 63 with TEST high, from the ammeter at the TIA input."""
         self.set_pins(test=True, tdac=0)
-        self.command("op")
+        self.solve("op")
         bottom = self.value("i(vforce)")
         operating = self.value("v(IN)")
         self.set_pins(tdac=63)
-        self.command("op")
+        self.solve("op")
         top = self.value("i(vforce)")
         self.set_pins(test=False, tdac=32)
         return (top - bottom) / 63 * 1e6, operating

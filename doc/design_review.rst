@@ -77,4 +77,49 @@ Second review
      - Transimpedance, bandwidth and input noise are binding on the extracted netlist, but the only sign-off configuration is of kind models, which never extracts. About 30 % of added wiring capacitance on X would take slow_hot below the bandwidth limit while the schematic row still passes.
      - serious
      - A configuration of kind analog for the drawn tia and input_stage, holding transimpedance, bandwidth, input_noise and noise_density on the extracted netlist at all five corners with the same limits.
-     - not built yet: the layouts and that configuration are on the pending list
+     - tia.toml and input_stage.toml (kind analog: DRC, LVS, extraction, and the channel's bandwidth with that cell extracted, at all five corners); receiver.toml simulates every row with both cells extracted
+
+Review of the first cut
+-----------------------
+
+The first cut was read cell by cell and run on cases chosen by the reviewer, and the plan's new parts (photodiode bias, overload, layout, model) were reviewed from the requirements, the plan and the first cut alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - With the photodiode cathode on VCC, ripple drives 2 pi f C_pd v into IN, and above the reference filter corner the replica no longer cancels it. 50 mVpp of VCC ripple at 1.1 GHz gave 145 comparator errors and 95 DOUTP/DOUTN errors in 254 bits at tt (prbs_ripple bench on the first cut's photodiode connection, scratch run).
+     - serious
+     - The VPD pin: VCC through 1 kOhm of rppd and 29 pF of MIM (corner near 5 MHz) feeds the photodiode cathode and the replica's dummy. VT needed no more decoupling.
+     - prbs_ripple bench (50 mVpp at 1.1 GHz, errors at DOUTP/DOUTN) as an own row at every corner; ``make psrr`` records the input-referred current per volt from 1 MHz to 5 GHz
+   * - R10
+     - The test-mode row ran without mismatch and moved the threshold with TRIM, so a die's own test DAC zero and LSB (about 12 % spread between samples) were never part of a prediction.
+     - serious
+     - The trim bench follows the production flow on each sample: the wafer-test LSB of that die, the test-mode read with that LSB, then the trim.
+     - trim bench, test-mode error of each of the 30 samples as an own row (at most 0.3 uA)
+   * - R11
+     - A positive photocurrent I lowers F by Rf I and raises Q3's Vce by the same amount. With Q3's collectors on VT the overload sweep reaches 1.63 V at fast_hot, 3.6 V and 105 C (soa bench, scratch run with the follower rail shorted to VT).
+     - serious
+     - Q3's collectors sit on VFC, 200 Ohm of rppd below VT decoupled by 1.9 pF of MIM, one rail a TIA. The PTAT follower current drops 0.30 V there at 27 C.
+     - soa bench, DC sweep from -250 to +250 uA at 3.6 V and 105 C, own row; prbs_overload bench at +-250 uA, own row at every corner
+   * - R12
+     - Rf drawn from the F strap makes F and FB one net where the schematic has two, so LVS fails, and joining them in the schematic would turn the stability probe into a loop of voltage sources.
+     - serious
+     - FB is its own pin beside F in the tia layout.
+     - LVS of tia.toml; the planted layout fault draws exactly this slip and LVS catches it; stability bench on the extracted tia
+   * - R13
+     - The eye at the limiter output mixes the input eye with the limiter's own swing, so a model that takes its eye closure there moves its sensitivity by about 36 %.
+     - minor
+     - The model takes its closure from the vertical eye of X - XF over 20 uA times the transimpedance.
+     - not built yet: the model is on the pending list
+   * - R14
+     - Q1's and the follower's currents are PTAT over rppd, so each TIA carries about 6.7 mA at fast_hot, a third more than at tt, where the metal limits are tightest.
+     - minor
+     - VT, GND, VFC and F straps and Rc's contacts drawn for the fast_hot currents against the SG13G2 Process Specification, section Maximum Current Densities.
+     - current-density tables of both drawn cells in the datasheet

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix now in the design. Figures come from ``signoff sim`` runs of the schematic unless a scratch run is named.
+Each entry is a failure met while designing, with its cause and the fix now in the design. Figures come from ``signoff sim`` runs unless a scratch run is named. Those met before tia and input_stage were drawn are from the schematic.
 
 TIA bandwidth short with the planned collector load
 ---------------------------------------------------
@@ -64,3 +64,40 @@ Testbench traps
 - A ``.save`` line in a ``.noise`` deck leaves ngspice with no noise data, so the noise testbench saves nothing.
 - Measures taken in one AC run are lost when the next AC run makes a new plot, so the stability testbench copies them into control variables.
 - A step on the DAC pins after the operating point needs more settling than the PRBS lead-in, because the reference filter's time constant is about 1.6 ns, so the pins are held static from the operating point.
+
+Supply ripple through the photodiode
+------------------------------------
+
+With the photodiode cathode and the replica's dummy on VCC, 50 mVpp of VCC ripple at 1.1 GHz gave 145 comparator errors and 95 errors at DOUTP/DOUTN in 254 bits at tt (scratch run of the prbs_ripple testbench on that connection). Above the reference filter corner the ripple current through the photodiode capacitance reaches X alone. The cathode and the dummy now return to VPD, which is VCC through 1 kOhm and 29 pF (corner near 5 MHz), and the same run is error-free.
+
+Follower past the Vce limit in overload
+---------------------------------------
+
+With the follower collectors on VT, the DC overload sweep in the soa testbench reached 1.63 V of Vce on Q3 at fast_hot, 3.6 V and 105 C (scratch run with the follower rail shorted to VT), because +250 uA through Rf lowers F by 0.35 V. Each TIA's follower now has its own rail VFC, 200 Ohm below VT and decoupled by 1.9 pF, which takes 0.30 V of the PTAT follower current at 27 C.
+
+Overload sweep losing the operating point
+-----------------------------------------
+
+A DC sweep of the photocurrent from -250 to +250 uA, run after the PRBS transient, failed at its first point in the bias core's self-heating node. The soa testbench now runs two sweeps that start at zero, one up to +250 uA and one down to -250 uA, before the transient.
+
+Operating points lost with the drawn input stage
+------------------------------------------------
+
+With the extracted cells in place, the first sign-off run lost operating points that the schematic had always found. One trim sample of 30 and the testmode run at fast_cold gave no figure, and the prbs_overload run at fast_cold failed its initial operating point. At fast_cold one photocurrent sweep settled in a false state with VT at 2.86 V and DOUTP - DOUTN stuck at -1.28 V. The same testbench on the schematic input_stage and tia met the row (0.097 uA), and a scratch run of the extracted netlist without the four input-pair dummies also met it. The dummies had every terminal on GND, the substrate's own potential, and ngspice reported NaN in the self-heating limiter of the npn13G2 during gmin stepping. The dummies are now tied to VT, which still lets LVS drop them as shorted devices, and the testmode run at fast_cold gives 0.070 uA with no retry.
+
+Three changes in the testbenches go with it. Every op in the test-mode and trim sessions starts from scratch, and which stepping path succeeds depends on what the session solved before, so a failed solution, or one whose VT moved more than 10 mV from the session's first, is solved again in a new ngspice session with the same pin settings. Each session puts 1 TOhm from every node to ground (10 GOhm at the third attempt), which on its own recovered one trim sample in a scratch replay. The PRBS photocurrent now starts dark and reaches its first level within one edge, so the initial operating point of the overload run is the dark one.
+
+The bias cell alone, started in a transient from the false state's node voltages at fast_cold, returned to its normal point (scratch run), so the false state is taken to be a solver artefact and not a second operating point of the bias core.
+
+Layout of the tia
+-----------------
+
+The Via1 row on the substrate tie first used the tie's full Metal1 length, so the end vias lacked enclosure (DRC V1.c and V1.c1). The row is now pulled in 0.16 um at each end. The GND pin box stuck out of its Metal3 strap after the strap was moved (DRC Pin.f_M3), and the pin now takes its edges from the strap.
+
+Layout of input_stage
+---------------------
+
+- Two rows of npn13G2 cells at a 6.46 um step left their substrate rings 0.20 um apart against the 0.21 um of rule Act.b. The rows now share their rings at a 5.76 um step, with a 5.8 um pitch in each row.
+- Via arrays centred on the 0.325 um dummy bars landed off the 5 nm grid (DRC V1.a and the via off-grid check). Each array's origin is snapped to 5 nm.
+- The tail's 19 um fingers put n+ more than 20 um from a substrate tie (rule LU.b). Four ptap1 ties now sit on each side of the tail.
+- The first drawing coupled 20 fF between OUTN and OUTP through 0.8 um collector straps 0.5 um apart, which cost about 30 MHz of bandwidth at tt. The straps are now 0.6 um wide and 1.4 um apart, and each stub stops at its own strap.

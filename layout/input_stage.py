@@ -44,7 +44,6 @@ INN_STRAP = (-3.96, -3.66)
 
 EMITTER_STRAP_HALF = 0.5
 DUMMY_BARS = {0: (-0.925, -0.6), COLUMNS - 1: (0.6, 0.925)}
-RING_LINK = (-13.5, -13.0)
 
 RISER_HALF = 1.0
 RISER_OFFSET = 3.0
@@ -170,16 +169,20 @@ rect("Metal2", first - 0.8, INP_STRAP[0], RIGHT, INP_STRAP[1])
 pin("Metal2", "INN", LEFT, INN_STRAP[0], LEFT + 1.0, INN_STRAP[1])
 pin("Metal2", "INP", RIGHT - 1.0, INP_STRAP[0], RIGHT, INP_STRAP[1])
 
-# dummy ties and the contacted outer rings, down to the ground bus
+# dummy ties up to the vt strap, and the contacted outer rings down to the ground bus
+# the dummies sit on vt rather than on ground, because devices with every terminal at the
+# substrate's potential stalled ngspice's operating point at fast_cold
 for column, (bar_left, bar_right) in DUMMY_BARS.items():
     x = column * PITCH
     ring_left, ring_right = (-RING_METAL[1], -RING_METAL[0]) if column == 0 else RING_METAL
-    rect("Metal1", x + bar_left, COLLECTOR_STRIP[1], x + bar_right, GROUND_BUS[0])
-    cuts("Via1", x + bar_left + 0.0675, GROUND_BUS[0] + 0.08, x + bar_right - 0.0675, GROUND_BUS[1] - 0.08)
-    rect("Metal1", x + ring_left, RING_TOP, x + ring_right, RING_LINK[0])
+    rect("Metal1", x + bar_left, -ROW_STEP - COLLECTOR_STRIP[1], x + bar_right, VT_STRAP[1])
+    pad = (x + bar_left - 0.4, x + bar_right + 0.4)
+    rect("Metal1", pad[0], VT_STRAP[0], pad[1], VT_STRAP[1])
+    stack(1, 3, pad[0], VT_STRAP[0], pad[1], VT_STRAP[1])
+    rect("Metal1", x + ring_left, RING_TOP, x + ring_right, GROUND_BUS[0])
+    cuts("Via1", x + ring_left + 0.105, GROUND_BUS[0] + 0.08, x + ring_right - 0.105, GROUND_BUS[1] - 0.08)
     cuts("Cont", x + ring_left + 0.12, -ROW_STEP - RING_TOP + 0.1, x + ring_right - 0.12, RING_TOP - 0.1,
          CONTACT, CONTACT_SPACE)
-    rect("Metal1", x + min(ring_left, bar_left), RING_LINK[0], x + max(ring_right, bar_right), RING_LINK[1])
 
 # collector risers up to the loads
 outn_riser = (MIDDLE - RISER_OFFSET - RISER_HALF, MIDDLE - RISER_OFFSET + RISER_HALF)
@@ -204,7 +207,7 @@ for origin, riser in ((MIDDLE - LOAD_GAP - LOAD_WIDTH, outn_riser), (MIDDLE + LO
     rect("Metal2", origin + 0.02, VT_STRAP[0], origin + LOAD_WIDTH - 0.02, LOAD_Y + 3.5)
     cuts("Via2", origin + 0.08, VT_STRAP[0] + 0.06, origin + LOAD_WIDTH - 0.08, LOAD_Y + 3.44)
 
-rect("Metal3", MIDDLE - LOAD_GAP - LOAD_WIDTH - 0.5, VT_STRAP[0], MIDDLE + LOAD_GAP + LOAD_WIDTH + 0.5, VT_STRAP[1])
+rect("Metal3", LEFT, VT_STRAP[0], RIGHT, VT_STRAP[1])
 pin("Metal3", "VT", MIDDLE - 1.0, VT_STRAP[0], MIDDLE + 1.0, VT_STRAP[1])
 
 # tail

@@ -32,7 +32,9 @@ def pwl_source(name, plus, minus, lead=LEAD_BITS, bits=PERIODS * PERIOD, trail=T
     """SPICE lines of a current source from plus to minus, in the deck's tbit, tedge and ipk."""
     sent = pattern(lead, bits, trail)
     level = {1: "{ipk}", 0: "{-ipk}"}
-    points = [f"0 {level[sent[0]]}"]
+    # the source starts dark and reaches its first level within one edge, so that the
+    # operating point is the dark one even at overload currents
+    points = ["0 0", f"{{tedge}} {level[sent[0]]}"]
     for k in range(1, len(sent)):
         if sent[k] != sent[k - 1]:
             points.append(f"{{{k}*tbit-tedge/2}} {level[sent[k - 1]]} {{{k}*tbit+tedge/2}} {level[sent[k]]}")

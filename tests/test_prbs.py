@@ -37,9 +37,10 @@ def test_source_steps_at_each_change_only():
     lines = prbs.pwl_source("iphoto", "VCC", "PDA", lead=0, bits=8, trail=0)
     sent = prbs.pattern(lead=0, bits=8, trail=0)
     changes = sum(a != b for a, b in zip(sent, sent[1:]))
-    assert len(lines) == changes + 3
+    assert len(lines) == changes + 4
     first = "{ipk}" if sent[0] else "{-ipk}"
-    assert lines[1] == f"+ 0 {first}"
+    assert lines[1] == "+ 0 0"
+    assert lines[2] == f"+ {{tedge}} {first}"
 
 
 def test_committed_include_is_current():
