@@ -106,7 +106,7 @@ The first cut was read cell by cell and run on cases chosen by the reviewer, and
    * - R11
      - A positive photocurrent I lowers F by Rf I and raises Q3's Vce by the same amount. With Q3's collectors on VT the overload sweep reaches 1.63 V at fast_hot, 3.6 V and 105 C (soa bench, scratch run with the follower rail shorted to VT).
      - serious
-     - Q3's collectors sit on VFC, 200 Ohm of rppd below VT decoupled by 1.9 pF of MIM, one rail a TIA. The PTAT follower current drops 0.30 V there at 27 C.
+     - Q3's collectors sit on VFC, about 190 Ohm of rppd below VT decoupled by 1.9 pF of MIM, one rail a TIA. The PTAT follower current drops 0.28 V there at 27 C.
      - soa bench, DC sweep from -250 to +250 uA at 3.6 V and 105 C, own row; prbs_overload bench at +-250 uA, own row at every corner
    * - R12
      - Rf drawn from the F strap makes F and FB one net where the schematic has two, so LVS fails, and joining them in the schematic would turn the stability probe into a loop of voltage sources.

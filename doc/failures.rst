@@ -73,7 +73,7 @@ With the photodiode cathode and the replica's dummy on VCC, 50 mVpp of VCC rippl
 Follower past the Vce limit in overload
 ---------------------------------------
 
-With the follower collectors on VT, the DC overload sweep in the soa testbench reached 1.63 V of Vce on Q3 at fast_hot, 3.6 V and 105 C (scratch run with the follower rail shorted to VT), because +250 uA through Rf lowers F by 0.35 V. Each TIA's follower now has its own rail VFC, 200 Ohm below VT and decoupled by 1.9 pF, which takes 0.30 V of the PTAT follower current at 27 C.
+With the follower collectors on VT, the DC overload sweep in the soa testbench reached 1.63 V of Vce on Q3 at fast_hot, 3.6 V and 105 C (scratch run with the follower rail shorted to VT), because +250 uA through Rf lowers F by 0.35 V. Each TIA's follower now has its own rail VFC, about 190 Ohm below VT and decoupled by 1.9 pF, which takes 0.28 V of the PTAT follower current at 27 C.
 
 Overload sweep losing the operating point
 -----------------------------------------

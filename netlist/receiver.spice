@@ -27,7 +27,7 @@ xtiar VT GND INR XR FR FBR VCAS VBN VFCR tia
 * photodiode dummy on vpd, keeps the replica loop equal to the signal loop
 xcdum INR VPD cap_cmim w=12.9u l=12.9u
 
-* follower rails, 200 ohm drops 0.3 v of the ptat follower current at 27 c
+* follower rails, about 190 ohm drops 0.28 v of the ptat follower current at 27 c
 xrfc VT VFC GND rppd w=4u l=2.7u
 xcfc VFC GND cap_cmim w=36u l=36u
 xrfcr VT VFCR GND rppd w=4u l=2.7u

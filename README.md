@@ -7,42 +7,49 @@ perlanephotoreceiver is a 5 Gb/s NRZ optical receiver channel for IHP SG13G2, fo
            |
    bias ---+--- regulator --- VT (about 2.1 V, every bipolar block)
     PTAT currents, VCAS, VT reference, DAC references
- 
+   VCC -- 1 kOhm / 29 pF -- VPD (photodiode cathode, replica dummy)
+
  photodiode -- IN --+-- tia ---------- X ---+
                     |                       +-- input_stage -- limiter_stage -- limiter_stage -- output_buffer -- DOUTP/DOUTN
    test DAC --------+                       |                                                         (CDR, 150 fF across)
    trim DAC -- INR -- tia (replica) -- XR -- 100 Ohm / 16 pF -- XF
 ```
 
-The cells are hand-written SPICE subcircuits in netlist/, one a file: bias, regulator, tia (signal and replica), input_stage, limiter_stage (twice), output_buffer and current_dac (test and trim), tied together by the top cell receiver in netlist/receiver.spice. The datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and the failures met while designing doc/failures.rst.
+The cells are hand-written SPICE subcircuits in netlist/, one a file: bias, regulator, tia (signal and replica), input_stage, limiter_stage (twice), output_buffer and current_dac (test and trim), tied together by the top cell receiver in netlist/receiver.spice. tia and input_stage are also drawn, by one KLayout script each in layout/, and every testbench simulates them from their extracted layouts. The datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and the failures met while designing doc/failures.rst.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/receiver.toml` of commit 836956e, on the schematic with estimated wire loads (no cell is drawn or extracted yet). The worst corner of the five is given.
+Figures from the sign-off run `signoff run signoff/receiver.toml` of commit 0250549, with tia and input_stage extracted and the other cells on the schematic with estimated wire loads. The worst corner of the five is given. The last four rows are the project's own.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
 | Transimpedance X - XF | 59 to 65 dBOhm | 61.5 to 63.0 dBOhm | fast_cold, slow_cold |
-| Bandwidth | at least 3.5 GHz | 4.16 GHz | slow_hot |
-| Input noise, 1 MHz to 3.5 GHz | at most 0.7 uA rms | 0.316 uA | slow_hot |
-| Noise density (stretch) | at most 7.5 pA/rtHz | 5.34 pA/rtHz | slow_hot |
+| Bandwidth | at least 3.5 GHz | 4.11 GHz | slow_hot |
+| Input noise, 1 MHz to 3.5 GHz | at most 0.7 uA rms | 0.320 uA | slow_hot |
+| Noise density (stretch) | at most 7.5 pA/rtHz | 5.41 pA/rtHz | slow_hot |
 | PRBS7 errors at the comparator, 20 uA pp | 0 | 0 | every corner |
-| Comparator vertical eye | at least 100 mV | 531 mV | slow_cold |
+| Comparator vertical eye | at least 100 mV | 532 mV | slow_cold |
 | PRBS7 errors at DOUTP/DOUTN | 0 | 0 | every corner |
-| Power at 3.3 V, 27 C | at most 75 mW | 52.3 mW | tt |
-| Threshold after trim, 30 mismatch samples | within 0.5 uA | -0.139 to +0.146 uA | tt |
-| Offset sigma before trim (stretch) | at most 0.8 uA | 1.66 uA, missed | tt |
+| Power at 3.3 V, 27 C | at most 75 mW | 52.4 mW | tt |
+| Threshold after trim, 30 mismatch samples | within 0.5 uA | -0.142 to +0.114 uA | tt |
+| Offset sigma before trim (stretch) | at most 0.8 uA | 2.04 uA, missed | tt |
 | Test-mode threshold error | at most 0.3 uA | 0.087 uA | fast_hot |
 | Test DAC largest step | at most 0.2 uA | 0.171 uA | fast_hot |
 | Trim DAC largest step | at most 0.4 uA | 0.285 uA | fast_hot |
 | Trim DAC range | at least 4 uA | 4.20 uA | slow_cold |
-| Largest npn13G2 Vce at 3.6 V, 105 C | at most 1.5 V | 1.349 V | fast_hot |
-| TIA loop phase margin | at least 45 deg | 67.6 deg | fast_cold |
-| Regulator phase margin | at least 45 deg | 66.1 deg | tt |
+| Largest npn13G2 Vce at 3.6 V, 105 C | at most 1.5 V | 1.178 V | tt |
+| TIA loop phase margin | at least 45 deg | 65.3 deg | fast_cold |
+| Regulator phase margin | at least 45 deg | 64.0 deg | tt |
 | Start-up settling | at most 10 us | 1.00 us | fast_cold |
 | Model noise against .noise | within 15 % | not built yet | |
+| PRBS7 errors with 50 mVpp VCC ripple at 1.1 GHz | 0 | 0 | every corner |
+| PRBS7 errors at +-250 uA | 0 | 0 | every corner |
+| Largest Vce over a -250 to +250 uA DC sweep, 3.6 V, 105 C | at most 1.5 V | 1.407 V | slow_hot |
+| Test-mode error of each mismatch sample, own wafer-test LSB | at most 0.3 uA | 0.073 uA | tt |
 
-The list of what is still open, with reasons, is signoff/pending. It holds the error-and-noise model, the drawn and extracted tia and input_stage, and their planted faults.
+The drawn cells are signed off on their own by `signoff run signoff/tia.toml` and `signoff run signoff/input_stage.toml`, each SIGNOFF PASS at commit 0250549: zero DRC errors, an LVS match, and the channel's bandwidth with that cell extracted at all five corners (4.16 and 4.10 GHz at slow_hot).
+
+The list of what is still open, with reasons, is signoff/pending. It holds the error-and-noise model, its row and its planted fault, and the stretch row offset_sigma.
 
 ## Tools
 
@@ -50,7 +57,8 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice with the IHP SG13G2 PDK under `$PDK_ROOT` (the PDK's OSDI models are loaded by `signoff`).
-- Python 3 with the packages in requirements.txt (numpy, scipy, pytest), which `make` installs.
+- KLayout, Magic and netgen, which `signoff` runs for DRC, extraction and LVS of the drawn cells.
+- Python 3 with the packages in requirements.txt (numpy, scipy, pytest, klayout), which `make` installs. The layout scripts use the klayout module and the PDK's own PCell library under `$PDK_ROOT`.
 
 ## Use
 
@@ -61,16 +69,18 @@ make prbs     # the main job: the PRBS testbench at tt, with errors, eye and pow
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make BENCH CORNER=name` runs one testbench at one corner (ac, noise, prbs, soa, dacs, testmode, trim, stability, startup), `make build` checks the configuration and the generated PRBS include, `make crossings` runs the testbenches at the corner crossings recorded in the datasheet, and `make plots` redraws the datasheet plots from the tt runs. `.ci/run` runs `make test` on every landing.
+`make BENCH CORNER=name` runs one testbench at one corner (ac, noise, prbs, prbs_ripple, prbs_overload, soa, dacs, testmode, trim, stability, startup), `make layout` draws tia and input_stage into build/layout/, `make build` checks the configuration and the generated PRBS include, `make crossings` runs the testbenches at the corner crossings recorded in the datasheet, `make psrr` records the supply rejection at the five corners, and `make plots` redraws the datasheet plots from the tt runs and the layouts. `.ci/run` runs `make test` on every landing.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | netlist/ | the cells and the top cell |
+| layout/ | the layout scripts of tia and input_stage |
 | benches/ | ngspice testbenches, the command testbenches for test mode and trim, the generated PRBS7 source |
 | perlane/ | trim script, PRBS7 generator, PRBS error and eye counter, Vce scan |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the sign-off configurations of the receiver and of both drawn cells, their locked limits and the pending list |
 | crossings/ | the configuration of the extra corner crossings, run outside CI |
-| tests/ | pytest tests, their inputs in tests/cases/, the planted fault in tests/faults/ |
+| records/ | the configuration of the records too long for CI (supply rejection) |
+| tests/ | pytest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, failures, plots |
