@@ -16,10 +16,8 @@ for folder in (KLAYOUT_PYTHON, KLAYOUT_PYTHON / "pycell4klayout-api/source/pytho
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 LAYERS = {
-    "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
-    "pSD": (14, 0),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
@@ -34,7 +32,6 @@ LAYERS = {
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
-    "Metal4.text": (50, 25),
 }
 
 
