@@ -69,6 +69,9 @@ print test_step_ua trim_step_ua trim_range_ua
 echo "test dac at codes 0, 32, 63 (uA): $&test_low $&test_zero $&test_high"
 echo "trim dac at codes 0, 32, 63 (uA): $&trim_low $&trim_zero $&trim_high"
 echo "in from $&in_min to $&in_max V, inr at code 32 $&inr_zero V"
+set wr_singlescale
+set wr_vecnames
+wrdata dac_transfer.txt test trim
 .endc
 
 .end

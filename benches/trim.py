@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from testmode import LSB_TEMP_C, Channel, SimulationError, tester_procedure
+from session import SimulationError
+from testmode import LSB_TEMP_C, Channel, tester_procedure
 
 
 def main():

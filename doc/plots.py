@@ -1,5 +1,5 @@
-"""Datasheet plots from the tt runs of the ac, noise and prbs testbenches (make plots), and the
-supply rejection record at every corner (make psrr)."""
+"""Datasheet plots from the tt runs of the ac, noise, prbs and dacs testbenches (make plots), and the
+records at every corner: supply rejection (make psrr) and BER (make ber)."""
 
 import sys
 from pathlib import Path
@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from perlane import model
 from perlane.eye import read_info, read_wave
 
 RUNS = Path("build/signoff")
@@ -95,16 +96,63 @@ def supply_rejection():
     figure.savefig(FIGURES / "supply_rejection.png", dpi=100)
 
 
+def dac_transfer():
+    data = read_columns(run_folder("dacs") / "dac_transfer.txt")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(data["v-sweep"], data["test"], ".", markersize=3, label="test DAC, TEST high")
+    axes.plot(data["v-sweep"], data["trim"], ".", markersize=3, label="trim DAC")
+    axes.set_xlabel("code")
+    axes.set_ylabel("current into the TIA input (uA)")
+    axes.set_xticks(range(0, 64, 8))
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "dac_transfer_tt.png", dpi=100)
+
+
+def ber():
+    currents = np.linspace(0.5, 12, 400)
+    figure, axes = plt.subplots(figsize=(5, 3.5))
+    rows = []
+    for corner in CORNERS:
+        parameters = model.Parameters.load(run_folder("model", corner, "records") / "model_parameters.json")
+        sigma = model.integrated(parameters)[0] * 1e6
+        for offset, style in ((0.5, "-"), (0.0, ":")):
+            values = model.ber(currents, sigma, offset, parameters.eye_closure)
+            line = axes.semilogy(currents, values, style, label=f"{corner}" if offset else None)
+            if offset:
+                color = line[0].get_color()
+            else:
+                line[0].set_color(color)
+        rows.append((corner, sigma, parameters.eye_closure, model.sensitivity(sigma, 0.5, parameters.eye_closure),
+                     model.sensitivity(sigma, 0.0, parameters.eye_closure)))
+    axes.axhline(model.TARGET_BER, color="grey", linewidth=0.8)
+    axes.set_ylim(1e-16, 1)
+    axes.set_xlabel("photocurrent, peak to peak (uA)")
+    axes.set_ylabel("bit error ratio")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, title="offset 0.5 uA; dotted: 0", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "ber.png", dpi=100)
+    print("corner     noise (uA)  eye closure  sensitivity, 0.5 uA offset (uA)  sensitivity, no offset (uA)")
+    for corner, sigma, closure, sensitive, centred in rows:
+        print(f"{corner:<10} {sigma:10.4f}  {closure:11.4f}  {sensitive:31.3f}  {centred:27.3f}")
+
+
 def main(argv):
     FIGURES.mkdir(parents=True, exist_ok=True)
     if argv == ["psrr"]:
         supply_rejection()
         return 0
+    if argv == ["ber"]:
+        ber()
+        return 0
     if argv:
-        raise SystemExit(f"plots: unknown argument {' '.join(argv)}; give none, or psrr")
+        raise SystemExit(f"plots: unknown argument {' '.join(argv)}; give none, psrr or ber")
     transimpedance()
     noise_density()
     eye()
+    dac_transfer()
     return 0
 
 
