@@ -116,8 +116,8 @@ The first cut was read cell by cell and run on cases chosen by the reviewer, and
    * - R13
      - The eye at the limiter output mixes the input eye with the limiter's own swing, so a model that takes its eye closure there moves its sensitivity by about 36 %.
      - minor
-     - The model takes its closure from the vertical eye of X - XF over 20 uA times the transimpedance.
-     - not built yet: the model is on the pending list
+     - The model takes its closure from the vertical eye of X - XF over 20 uA times the transimpedance, computed from the channel's own response at the harmonics of one PRBS7 period.
+     - model bench at every corner (eye closure 0.999 to 1.004); the model's eye tests against a time-step run of a first-order response; ``make ber``
    * - R14
      - Q1's and the follower's currents are PTAT over rppd, so each TIA carries about 6.7 mA at fast_hot, a third more than at tt, where the metal limits are tightest.
      - minor

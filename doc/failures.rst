@@ -101,3 +101,10 @@ Layout of input_stage
 - Via arrays centred on the 0.325 um dummy bars landed off the 5 nm grid (DRC V1.a and the via off-grid check). Each array's origin is snapped to 5 nm.
 - The tail's 19 um fingers put n+ more than 20 um from a substrate tie (rule LU.b). Four ptap1 ties now sit on each side of the tail.
 - The first drawing coupled 20 fF between OUTN and OUTP through 0.8 um collector straps 0.5 um apart, which cost about 30 MHz of bandwidth at tt. The straps are now 0.6 um wide and 1.4 um apart, and each stub stops at its own strap.
+
+Model testbench
+---------------
+
+- The first .noise of the input_stage block named its output nodes in upper case. ngspice matched them to no node, so the same analysis gave an integrated noise of zero in batch mode, and in the pipe session it stopped with "incomplete CKTunsetup()". The nodes of every noise command are now written in lower case.
+- The first eye of the channel's response came out at -26.4 mV at tt, because the comparator takes XF - X as its positive input (L0P is high for photocurrent into IN) and X - XF falls with the photocurrent. The eye is now taken from XF - X, which gives 26.2 mV at 20 uA peak to peak.
+- The deck's title line first named the error-and-noise model, and the session's check for ngspice errors, which looks for the word in every line of output, refused the deck at its first command. The title now reads "noise and bit error model".

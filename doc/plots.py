@@ -111,7 +111,7 @@ def dac_transfer():
 
 
 def ber():
-    currents = np.linspace(0.5, 12, 400)
+    currents = np.linspace(0.5, 8, 400)
     figure, axes = plt.subplots(figsize=(5, 3.5))
     rows = []
     for corner in CORNERS:
