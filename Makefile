@@ -1,8 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := ac noise prbs prbs_ripple prbs_overload soa dacs testmode trim stability startup
+BENCHES := ac noise prbs prbs_ripple prbs_overload soa dacs testmode trim model stability startup
 
-.PHONY: all setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr clean
+.PHONY: all setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr ber trim-temperature clean
 
 all: build
 
@@ -47,6 +47,8 @@ plots: setup layout
 	signoff sim signoff/receiver.toml ac --corner tt
 	signoff sim signoff/receiver.toml noise --corner tt
 	signoff sim signoff/receiver.toml prbs --corner tt
+	signoff sim signoff/receiver.toml dacs --corner tt
+	signoff sim signoff/receiver.toml model --corner tt
 	PYTHONPATH=. python3 doc/plots.py
 	python3 doc/layout_plots.py
 
@@ -54,6 +56,14 @@ psrr: setup layout
 	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
 	signoff sim records/receiver.toml psrr --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
 	PYTHONPATH=. python3 doc/plots.py psrr
+
+ber: setup layout
+	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
+	signoff sim records/receiver.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
+	PYTHONPATH=. python3 doc/plots.py ber
+
+trim-temperature: setup layout
+	signoff sim records/receiver.toml trim_temperature --corner tt --samples 30 -j 3
 
 clean:
 	rm -rf build

@@ -48,8 +48,12 @@ def transimpedance():
 
 def noise_density():
     data = read_columns(run_folder("noise") / "noise_density.txt")
+    parameters = model.Parameters.load(run_folder("model") / "model_parameters.json")
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.semilogx(data["frequency"], data["inoise_spectrum"] * 1e12)
+    axes.semilogx(data["frequency"], data["inoise_spectrum"] * 1e12, label=".noise, X - XF")
+    axes.semilogx(data["frequency"], np.sqrt(model.density(parameters, data["frequency"])) * 1e12, "--",
+                  label="model, to the first comparator stage")
+    axes.legend(fontsize=7)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (pA/rtHz)")
     axes.set_ylim(bottom=0)
