@@ -25,7 +25,7 @@ EYE_HARMONICS = 1016
 OFFSET_UA = 0.5
 
 DECK = """\
-block figures of the channel for the noise and bit error model
+block figures of the channel for the noise and sensitivity model
 .include {header}
 .include {netlist}
 .include {root}/netlist/receiver.spice

@@ -93,7 +93,10 @@ class Session:
         self.log.flush()
         for line in lines:
             lowered = line.lower()
-            # a singular-matrix warning is left out, because gmin stepping recovers from it
+            # the echoed title line is the deck's own text, and a singular-matrix warning is left
+            # out because gmin stepping recovers from it
+            if lowered.startswith("circuit:"):
+                continue
             if "error" in lowered or "aborted" in lowered or "too small" in lowered:
                 raise SimulationError(f"ngspice: {line} (during '{text}')")
         return lines
