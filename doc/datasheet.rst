@@ -3,7 +3,7 @@ perlanephotoreceiver datasheet
 
 perlanephotoreceiver is one 5 Gb/s NRZ optical receiver channel for IHP SG13G2. A common-emitter npn13G2 TIA turns the photocurrent into a voltage at node X. An identical replica TIA, low-pass filtered to XF, gives the reference, so the decision threshold sits at zero input current. A bipolar CML limiting comparator (input_stage and two limiter_stage cells) decides, and a CML output_buffer drives the CDR. Two 6-bit current DACs move the threshold: the trim DAC on the replica input cancels the offset, and the test DAC on the signal input lets a tester without light find the toggle point. Every bipolar circuit runs from the internal rail VT made by the regulator, and every bias current is PTAT from one core in bias.
 
-The tia and input_stage cells are drawn, and every testbench of the receiver simulates them from their capacitance-extracted layouts. The other cells are schematics with estimated wire loads. Every figure below names the run that made it.
+The tia and input_stage cells are drawn, and every testbench of the receiver simulates them from their capacitance-extracted layouts. The other cells are schematics with estimated wire loads. A figure marked *extracted* comes from such a transistor run, and one marked *model* comes from the error-and-noise model, whose parameters are simulated from the same netlist at the same corner. Every figure names the run that made it.
 
 Pins
 ----
@@ -38,61 +38,151 @@ fast_cold  ff, bcs  3.6           -40
 fast_hot   ff, bcs  3.6           105
 =========  =======  ============  ===========================
 
+Connecting the receiver
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- The photodiode cathode goes to VPD and its anode to IN, and nothing else may load either pin. VPD is decoupled on chip and carries the mean photocurrent through 1 kOhm, so at the 250 uA overload it sits about 0.25 V below VCC.
+- IN is the most sensitive node. Its total capacitance C_T is 0.380 pF at tt, of which the photodiode is 0.25 pF. The model gives 0.6 % more integrated noise for each 10 fF of extra wiring on IN, and the bandwidth falls as well (a second 0.25 pF on IN takes it from 4.89 to 3.19 GHz at tt, see the planted fault under Noise and bit error model).
+- DOUTP and DOUTN drive the CDR directly. The testbenches load them with 150 fF across the pair and 20 fF of wiring on each side.
+- In operation TEST is held low and TRIM holds the code that the production trim wrote (see Test mode and trim). TDAC may then take any value.
+- The supply current is 15.9 mA at 3.3 V and 27 C, which is 52.4 mW.
+
 Results
 -------
 
-All figures in this table come from the sign-off run ``signoff run signoff/receiver.toml`` of commit 0250549, with tia and input_stage extracted and the other cells on the schematic. The Vce rows run at 3.6 V and 105 C at each corner they name. Power is held at tt alone. The last four rows are the project's own, beyond the specification.
+The transistor figures come from the sign-off run ``signoff run signoff/receiver.toml`` of commit 3be5eae. Every one of them is *extracted*: tia and input_stage run from their extracted layouts and the other cells from the schematic. The model figures (marked *model*) come from the model testbench in the same run. The Vce rows run at 3.6 V and 105 C at each corner they name, and power is held at tt alone. The last four rows are the project's own, beyond the specification.
 
-=======================================  ==============  ======  =========  ========  =========  ========
-Figure                                   Limit           tt      slow_cold  slow_hot  fast_cold  fast_hot
-=======================================  ==============  ======  =========  ========  =========  ========
-Transimpedance X - XF (dBOhm)            59 to 65        62.32   63.02      63.00     61.46      61.58
-Bandwidth (GHz)                          at least 3.5    4.89    4.14       4.11      5.84       5.71
-Input noise, 1 MHz to 3.5 GHz (uA rms)   at most 0.7     0.272   0.240      0.320     0.237      0.308
-Noise density, average (pA/rtHz)         7.5 (stretch)   4.59    4.05       5.41      4.00       5.20
-Comparator errors, 254 bits              0               0       0          0         0          0
-Comparator vertical eye (mV)             at least 100    666     532        747       581        806
-DOUTP/DOUTN errors, 254 bits             0               0       0          0         0          0
-Power (mW)                               at most 75      52.4
-Test-mode error (uA)                     at most 0.3     0.027   0.024      0.027     0.070      0.087
-Test DAC largest step (uA)               at most 0.2     0.120   0.081      0.132     0.109      0.171
-Trim DAC largest step (uA)               at most 0.4     0.200   0.135      0.220     0.181      0.285
-Trim DAC range, smaller end (uA)         at least 4      6.20    4.20       6.82      5.62       8.83
-Largest npn13G2 Vce, PRBS (V)            at most 1.5     1.178              1.177                1.178
-TIA loop phase margin (deg)              at least 45     66.1    66.1       68.3      65.3       66.3
-Regulator phase margin (deg)             at least 45     64.0    64.1       67.4      65.3       65.8
-Start-up settling (us)                   at most 10      0.95    0.98       0.97      1.00       0.94
-Errors with VCC ripple, 254 bits         0               0       0          0         0          0
-Errors at +-250 uA, 254 bits             0               0       0          0         0          0
-Largest Vce, -250 to +250 uA DC (V)      at most 1.5     1.379              1.407                1.345
-=======================================  ==============  ======  =========  ========  =========  ========
+=======================================  ==============  =========  ======  =========  ========  =========  ========
+Figure                                   Limit           View       tt      slow_cold  slow_hot  fast_cold  fast_hot
+=======================================  ==============  =========  ======  =========  ========  =========  ========
+Transimpedance X - XF (dBOhm)            59 to 65        extracted  62.32   63.02      63.00     61.46      61.58
+Bandwidth (GHz)                          at least 3.5    extracted  4.89    4.14       4.11      5.84       5.71
+Input noise, 1 MHz to 3.5 GHz (uA rms)   at most 0.7     extracted  0.272   0.240      0.320     0.237      0.308
+Noise density, average (pA/rtHz)         7.5 (stretch)   extracted  4.59    4.05       5.41      4.00       5.20
+Comparator errors, 254 bits              0               extracted  0       0          0         0          0
+Comparator vertical eye (mV)             at least 100    extracted  666     532        747       581        806
+DOUTP/DOUTN errors, 254 bits             0               extracted  0       0          0         0          0
+Power (mW)                               at most 75      extracted  52.4
+Test-mode error (uA)                     at most 0.3     extracted  0.027   0.024      0.027     0.070      0.087
+Test DAC largest step (uA)               at most 0.2     extracted  0.120   0.081      0.132     0.109      0.171
+Trim DAC largest step (uA)               at most 0.4     extracted  0.200   0.135      0.220     0.181      0.285
+Trim DAC range, smaller end (uA)         at least 4      extracted  6.20    4.20       6.82      5.62       8.83
+Largest npn13G2 Vce, PRBS (V)            at most 1.5     extracted  1.178              1.177                1.178
+TIA loop phase margin (deg)              at least 45     extracted  66.1    66.1       68.3      65.3       66.3
+Regulator phase margin (deg)             at least 45     extracted  64.0    64.1       67.4      65.3       65.8
+Start-up settling (us)                   at most 10      extracted  0.95    0.98       0.97      1.00       0.94
+Model noise against .noise (%)           at most 15      model      2.30    0.59       2.02      2.48       2.94
+Model sensitivity at BER 1e-12 (uA pp)   at most 20      model      4.92    4.41       5.59      4.41       5.46
+Errors with VCC ripple, 254 bits         0               extracted  0       0          0         0          0
+Errors at +-250 uA, 254 bits             0               extracted  0       0          0         0          0
+Largest Vce, -250 to +250 uA DC (V)      at most 1.5     extracted  1.379              1.407                1.345
+=======================================  ==============  =========  ======  =========  ========  =========  ========
 
 Over the 30 fixed-seed mismatch samples at tt in the same run, the threshold before trim lies between -2.66 and +4.29 uA with a sigma of 2.04 uA, and after the production trim between -0.142 and +0.114 uA (limit within 0.5 uA). Three samples needed the second read. The test-mode prediction of each sample, made with that sample's own wafer-test LSB, lies within 0.004 to 0.073 uA of its true threshold (own limit 0.3 uA). The stretch limit of 0.8 uA on the sigma before trim is missed. Each input_stage side and Q3 would need about 60 separate instances to reach it, which the budget for the load on X does not allow.
 
 The ripple row applies 50 mVpp of VCC ripple at 1.1 GHz, and the eye at the comparator output stays within 1.4 mV of the eye without ripple at every corner. At +-250 uA the comparator eye is 526 to 818 mV over the corners.
+
+Noise and bit error model
+-------------------------
+
+The model (perlane/model.py) refers every noise source of the TIA to the photocurrent and adds the replica and the comparator:
+
+.. math::
+
+   S_{Rf} &= 4kT/R_f \\
+   S_{pd} &= 4kT R_{pd} (\omega C_{pd})^2 \\
+   S_{rb} &= 4kT (r_b + r_e) \left|1/R_f + j\omega (C_T - C_{Q1})\right|^2 \\
+   S_{ib} &= 2q I_B \\
+   S_{ic} &= 2q I_C \left|1/R_f + g_{in} + j\omega C_T\right|^2 / g_m^2 \\
+   S_{Rc} &= \frac{4kT}{R_c} \left|1/R_f + g_{in} + j\omega C_T\right|^2 \frac{(1 + g_m r_e)^2}{g_m^2} \\
+   S_{rep} &= \frac{S_{Rf} + S_{rb} + S_{ib} + S_{ic} + S_{Rc}}{1 + (f/f_{ref})^2} \\
+   S_{cmp} &= e_{cmp}^2 / Z_T^2
+
+The TIA terms act at IN, so each is multiplied by \|1 + j omega R_pd C_pd\|^2 to refer it to the photocurrent behind the photodiode's series resistance. r_b + r_e sees only the capacitance outside Q1's base resistance, while the collector shot noise and Rc see all of C_T. The replica TIA's noise reaches XF below the reference filter corner, and the comparator's input noise voltage is divided by the transimpedance. The integral from 1 MHz to 3.5 GHz gives the input noise sigma. The bit error ratio at peak-to-peak photocurrent I is the Gaussian tail at both levels,
+
+.. math::
+
+   \mathrm{BER} = \tfrac14 \operatorname{erfc}\frac{\kappa I/2 - I_{os}}{\sqrt2\,\sigma} + \tfrac14 \operatorname{erfc}\frac{\kappa I/2 + I_{os}}{\sqrt2\,\sigma}
+
+with the threshold offset I_os and the eye closure kappa. kappa is the vertical eye of XF - X for PRBS7 at 20 uA peak to peak, divided by 20 uA times the transimpedance. It is taken at the decision input and never at the limiter output, whose swing is limited. The model testbench computes that eye from the channel's own response at the 1016 harmonics of one PRBS7 period up to 40 GHz, with 25 ps edges, which is exact for a linear TIA (X moves 13 mV at 20 uA). The offset is the specification's bound on the threshold after trim, 0.5 uA, so the sensitivity holds for every trimmed die.
+
+The model testbench (benches/model.py, ``make model``) runs in one ngspice session at the corner with the corner's models and the extracted cells. It takes:
+
+- I_B from the DC current in Rf, and R_f from the drop across it, with the loop cut between F and FB by a 0 V source;
+- C_T and g_in from the admittance at IN seen through that cut (100 MHz and 1 MHz);
+- I_C, g_m, r_b, r_e and C_Q1 from one npn13G2 biased at Q1's base voltage, times the number of Q1 instances that it counts in the simulated tia netlist (12);
+- R_c from the drop from VT to X over I_C;
+- Z_T and the eye from an ac run of XF - X, and f_ref from the replica input to XF;
+- e_cmp from .noise of an input_stage alone at the channel's bias, averaged over the band.
+
+It then runs .noise of the whole channel from the photocurrent to the first comparator stage (L0P - L0N) and prints the difference as noise_error_pct. That reference carries the comparator's first stage, which the noise row's X - XF does not, so it is 1.5 to 2.9 % above the noise row.
+
+=====================  ========  =========  ========  =========  ========
+Parameter              tt        slow_cold  slow_hot  fast_cold  fast_hot
+=====================  ========  =========  ========  =========  ========
+R_f (Ohm)              1405      1530       1563      1258       1285
+R_c (Ohm)              143.1     155.8      158.4     128.8      130.8
+I_C (mA)               3.301     2.211      3.597     2.972      4.753
+I_B (uA)               4.24      2.62       12.97     1.08       5.30
+g_m (mS)               113.0     101.4      95.9      133.4      123.3
+r_b (Ohm)              7.46      8.49       8.36      6.57       6.42
+r_e (Ohm)              2.38      3.02       3.02      1.74       1.74
+C_T (pF)               0.380     0.382      0.400     0.365      0.378
+C_Q1 (pF)              0.062     0.064      0.071     0.052      0.059
+f_ref (MHz)            94.6      78.9       77.3      115.1      114.9
+Z_T (dBOhm)            62.32     63.02      63.00     61.46      61.58
+e_cmp (nV/rtHz)        1.08      1.00       1.37      0.84       1.17
+kappa                  1.003     0.999      1.004     1.003      1.004
+Model sigma (uA)       0.2833    0.2456     0.3327    0.2468     0.3230
+.noise to L0 (uA)      0.2769    0.2441     0.3261    0.2409     0.3138
+Sensitivity (uA pp)    4.92      4.41       5.59      4.41       5.46
+=====================  ========  =========  ========  =========  ========
+
+At tt the power divides among the sources as follows (model testbench, same run):
+
+==============  ==========  ==========
+Source          rms (uA)    Power (%)
+==============  ==========  ==========
+R_f             0.204       51.7
+Photodiode      0.108       14.6
+r_b + r_e       0.099       12.1
+Collector shot  0.084       8.7
+Base shot       0.069       5.9
+Comparator      0.049       3.0
+Replica         0.044       2.5
+R_c             0.035       1.5
+==============  ==========  ==========
+
+kappa comes out a few parts in a thousand above one because the transimpedance peaks slightly before it falls, so the eye of X - XF is practically open at 5 Gb/s and the sensitivity is set by noise and offset. Without the offset the sensitivity would be 3.46 to 4.66 uA. ``make ber`` runs the model testbench at the five corners and draws the curves below.
+
+.. figure:: figures/ber.png
+
+   Bit error ratio against peak-to-peak photocurrent at the five corners, with the threshold 0.5 uA off zero (solid) and centred (dotted) (``make ber``, commit 3be5eae).
+
+The planted circuit fault of the sign-off configuration (tests/faults/replica_dummy_on_in.patch) wires the replica's photodiode dummy to IN instead of INR, a one-letter slip. The signal input then carries two photodiode capacitances. On a copy of commit 3be5eae with the patch applied, the model's noise rises from 0.283 to 0.338 uA at tt and from 0.333 to 0.411 uA at slow_hot, and its sensitivity from 4.92 to 5.64 uA and from 5.59 to 7.02 uA, while it still agrees with .noise within 0.6 and 1.8 %. The bandwidth falls to 3.19 GHz at tt and 2.61 GHz at slow_hot, so the bandwidth row fails, which is how the sign-off run catches the fault (``signoff sim signoff/receiver.toml ac model --corner tt,slow_hot`` on the patched copy).
 
 Supply rejection
 ----------------
 
 VCC ripple reaches the decision input by two paths. Through the photodiode capacitance it drives 2 pi f C_pd v into IN, which the replica's dummy cancels only below the reference filter corner near 100 MHz. The cathode and the dummy therefore return to VPD, which is VCC through 1 kOhm of rppd and 29 pF of MIM (corner near 5 MHz), and above that corner the injected current levels off. Through the regulator, ripple on VT moves X by about 1/(1 + A) inside the TIA loop while XF does not follow above the filter corner.
 
-``make psrr`` runs the psrr testbench of records/receiver.toml at the five corners and draws the plot. It divides the response of X - XF to VCC by the transimpedance at each frequency, which gives the photocurrent that would move the decision input as much as one volt of ripple. At commit 0250549 the worst is 19.5 uA per V near 87 MHz at slow_hot (about 1 uA peak to peak for 50 mVpp), and at 1 GHz it is 5.3 to 8.4 uA per V over the corners. VT follows 4 to 6 % of the VCC ripple at 1 GHz.
+``make psrr`` runs the psrr testbench of records/receiver.toml at the five corners and draws the plot. It divides the response of X - XF to VCC by the transimpedance at each frequency, which gives the photocurrent that would move the decision input as much as one volt of ripple. At commit 3be5eae the worst is 19.5 uA per V near 87 MHz at slow_hot (about 1 uA peak to peak for 50 mVpp), and at 1 GHz it is 5.3 to 8.4 uA per V over the corners. VT follows 4 to 6 % of the VCC ripple at 1 GHz.
 
 .. figure:: figures/supply_rejection.png
 
-   Input-referred supply rejection at the five corners (``make psrr``, commit 0250549).
+   Input-referred supply rejection at the five corners (``make psrr``, commit 3be5eae).
 
 Overload
 --------
 
-A positive photocurrent I leaves IN through Rf and lowers F by Rf I, so the follower's Vce grows by the same amount. The follower collectors of each TIA therefore sit on their own rail VFC, about 190 Ohm of rppd below VT, decoupled by 1.9 pF of MIM. The PTAT follower current drops 0.28 V there at 27 C (ac testbench operating point at tt, commit 0250549). The mean photocurrent flows through the VPD filter resistor, which at 250 uA drops about 0.25 V and leaves the photodiode more than 1.7 V of reverse bias at 3.0 V.
+A positive photocurrent I leaves IN through Rf and lowers F by Rf I, so the follower's Vce grows by the same amount. The follower collectors of each TIA therefore sit on their own rail VFC, about 190 Ohm of rppd below VT, decoupled by 1.9 pF of MIM. The PTAT follower current drops 0.28 V there at 27 C (ac testbench operating point at tt, commit 3be5eae). The mean photocurrent flows through the VPD filter resistor, which at 250 uA drops about 0.25 V and leaves the photodiode more than 1.7 V of reverse bias at 3.0 V.
 
 The soa testbench sweeps a DC photocurrent from 0 to +250 uA and from 0 to -250 uA at 3.6 V and 105 C and scans the Vce of every npn13G2 (1.407 V at worst, at slow_hot), and the prbs_overload testbench sends PRBS7 at +-250 uA error-free at every corner (both in the table above). With the follower collectors on VT the same sweep reaches 1.63 V at fast_hot (scratch run).
 
 Corner crossings
 ----------------
 
-Each block's testbenches were also run once, outside CI, at the crossings of the specification's ranges that the five corners leave out. slow_cold already is the slow and cold crossing. The three corners below are defined in crossings/receiver.toml, and ``make crossings`` runs them. The figures below are from ``make crossings`` at commit 0250549, with tia and input_stage extracted, and every row is met there. The supply ripple, overload and mismatch testbenches were not run at the crossings.
+Each block's testbenches were also run once, outside CI, at the crossings of the specification's ranges that the five corners leave out. slow_cold already is the slow and cold crossing. The three corners below are defined in crossings/receiver.toml, and ``make crossings`` runs them. The figures below are from ``make crossings`` at commit 0250549, with tia and input_stage extracted (the cells, the layouts and these testbenches are unchanged since), and every row is met there. The supply ripple, overload and mismatch testbenches were not run at the crossings.
 
 ==================  ========================================================
 Crossing            Definition
@@ -125,7 +215,7 @@ The TIA loop gain falls to 7.5 at slow_fast_passives, where beta is lowest (a Q1
 DC operating point
 ------------------
 
-Node voltages at tt in the dark, both DACs at code 32, from the ac testbench of the sign-off run of commit 0250549:
+Node voltages at tt in the dark, both DACs at code 32, from the ac testbench of the sign-off run of commit 3be5eae:
 
 ======  =======
 Node    V
@@ -152,7 +242,7 @@ Q1 runs at the collector current that minimises the integrated input noise of a 
 
 with the Personick integrals I2 = 0.56 and I3 = 0.087 and B = 5 Gb/s. Equation (4) of *Multichannel Photoreceiver Arrays for Parallel Optical Interconnects* (in translation) prints the ratio as I2/I3. That form gives over 20 mA here, while the paper's own choice of 1 to 1.5 mA agrees with I3/I2, so I3/I2 is used.
 
-Beta and C_T come from the stability testbench at tt in the sign-off run of commit 0250549, with tia and input_stage extracted. The DC current in Rf is Q1's base current alone, so the loop probe's operating-point current is the base current of the twelve Q1 instances. C_T is the capacitance at IN seen through Rf at 100 MHz, and it contains the photodiode, the wire load, the test DAC switch and Q1.
+Beta and C_T come from the stability testbench at tt in the sign-off run of commit 3be5eae, with tia and input_stage extracted. The DC current in Rf is Q1's base current alone, so the loop probe's operating-point current is the base current of the twelve Q1 instances. C_T is the capacitance at IN seen through Rf at 100 MHz, and it contains the photodiode, the wire load, the test DAC switch and Q1.
 
 ================================  ==========  ==============================
 Quantity                          Value       Source
@@ -185,11 +275,11 @@ In input_stage, the sixteen instances of each side and a dummy at each end form 
 
 .. figure:: figures/layout_tia.png
 
-   tia as drawn, 90 um by 30 um (``make plots``, commit 0250549).
+   tia as drawn, 90 um by 30 um (``make plots``, commit 3be5eae).
 
 .. figure:: figures/layout_input_stage.png
 
-   input_stage as drawn, 105 um by 52 um (``make plots``, commit 0250549).
+   input_stage as drawn, 105 um by 52 um (``make plots``, commit 3be5eae).
 
 Current density
 ~~~~~~~~~~~~~~~
@@ -250,6 +340,21 @@ The testmode and trim testbenches call the same script. In simulation each read 
 
 The trim testbench follows the production flow on each mismatch sample. It measures that die's test DAC full scale, makes the test-mode read with that LSB, compares the predicted threshold with the one found by sweeping the photocurrent, and then trims. The testmode testbench runs at every corner without mismatch and moves the threshold to about +3 and -3 uA with TRIM. Each operating point in these testbenches is solved from scratch, and one that fails, or whose VT moves more than 10 mV from the session's first solution, is solved again in a new ngspice session with the same pin settings.
 
+Trim over temperature
+~~~~~~~~~~~~~~~~~~~~~
+
+The trim code is written once at 27 C. ``make trim-temperature`` (benches/trim_temperature.py, records/receiver.toml) runs the production trim of the trim testbench on each of the 30 mismatch samples at tt, and then sweeps the photocurrent for the true threshold with the same code in new ngspice sessions at 27, -40 and 105 C. Each session draws the sample's mismatch from the same seed, and the testbench fails a sample whose second 27 C session does not repeat the first one's threshold within 0.01 uA (the largest difference was 0.0015 uA).
+
+===========  ===================  =======================  ====================
+Temperature  Threshold range      Worst                    Outside +-0.5 uA
+===========  ===================  =======================  ====================
+27 C         -0.142 to +0.114 uA  -0.142 uA (sample 1)     0 of 30
+-40 C        -0.176 to +0.212 uA  +0.212 uA (sample 13)    0 of 30
+105 C        -0.227 to +0.280 uA  +0.280 uA (sample 21)    0 of 30
+===========  ===================  =======================  ====================
+
+Against 27 C each sample's threshold moves by -0.169 to +0.156 uA at -40 C and by -0.246 to +0.268 uA at 105 C, so a die trimmed at 27 C stays within the specification's 0.5 uA over the whole temperature range. The figures are from ``signoff sim records/receiver.toml trim_temperature --corner tt --samples 30 -j 3`` (the command of ``make trim-temperature``) on the files of commit f124e03, which took 11 minutes. All 30 samples solved. Three needed the third attempt of the session (one operating point in the 27 C test-mode read of sample 4, and the fine sweep at -40 C of samples 19 and 25, where the first two attempts flipped VT between two values from point to point), and samples 4, 26 and 27 needed the second read.
+
 DAC references
 --------------
 
@@ -262,10 +367,16 @@ trim        0.20 uA         -6.4 to +6.2 uA       IREFR, 6.4 uA
 
 Both references are PTAT. The input-referred offset comes mostly from Vbe mismatch, which is PTAT, divided by a transimpedance that does not move with temperature, so a PTAT trim current keeps the trimmed threshold over temperature.
 
+The dacs testbench steps one code source through all 64 codes of both DACs at once, with TEST high, and measures the current into each TIA input through an ammeter. At tt every step of the test DAC is 0.1201 uA and every step of the trim DAC 0.1999 uA, each within 0.02 %, so both transfers are monotonic without mismatch.
+
+.. figure:: figures/dac_transfer_tt.png
+
+   Current of the test DAC into IN and of the trim DAC into INR against code at tt (``make plots``, commit 3be5eae).
+
 Plots
 -----
 
-The plots are made by ``make plots`` (doc/plots.py and doc/layout_plots.py) from the tt runs of the ac, noise and prbs testbenches and from the drawn cells. The ones below were made at commit 0250549, with tia and input_stage extracted.
+The plots are made by ``make plots`` (doc/plots.py and doc/layout_plots.py) from the tt runs of the ac, noise, prbs, dacs and model testbenches and from the drawn cells. The ones below were made at commit 3be5eae, with tia and input_stage extracted.
 
 .. figure:: figures/transimpedance_tt.png
 
@@ -273,19 +384,26 @@ The plots are made by ``make plots`` (doc/plots.py and doc/layout_plots.py) from
 
 .. figure:: figures/noise_density_tt.png
 
-   Input-referred noise density at tt (``signoff sim signoff/receiver.toml noise --corner tt``). Below the reference filter corner near 100 MHz the replica TIA's noise adds to the signal TIA's.
+   Input-referred noise density at tt from .noise at X - XF (``signoff sim signoff/receiver.toml noise --corner tt``), and the model's density, which also carries the comparator's first stage (``signoff sim signoff/receiver.toml model --corner tt``). Below the reference filter corner near 100 MHz the replica TIA's noise adds to the signal TIA's, and there the model lies about 6 % below .noise. The model has no term for the bias cells, the regulator or the trim DAC on the replica input.
 
 .. figure:: figures/eye_tt.png
 
    Eye diagrams over two PRBS7 periods at +-10 uA at tt (``signoff sim signoff/receiver.toml prbs --corner tt``).
 
-Known departures from the plan
-------------------------------
+Known limits
+------------
 
-These plan targets are missed although every row of the specification above is met. They are kept here so that later work can take them up.
+- The offset sigma before trim is 2.04 uA over the 30 mismatch samples at tt, against the stretch limit of 0.8 uA. The trim takes it out (the threshold after trim stays within 0.28 uA from -40 to 105 C), but the trim range at tt, 6.2 uA at its smaller end, is only about 3 sigma of that spread, so a die further out cannot be trimmed to zero. The spread was simulated at tt alone.
+- The worst supply rejection is 19.5 uA per V near 87 MHz at slow_hot, close to the reference filter corner, which is about 1 uA peak to peak for 50 mVpp of ripple there. Only the 1.1 GHz case is a row.
+- The largest Vce under a 250 uA DC overload is 1.407 V at slow_hot, 0.09 V below the limit.
+- The model's comparator term is the input_stage alone. The limiter stages' noise, divided by the input stage's gain of about 5, is left out, and so are the cascode, the follower and the bias cells. With them left out the model stays within 0.6 to 2.9 % of .noise.
+- The photodiode is the specification's bench model (0.25 pF with 20 Ohm). A larger photodiode raises C_T and with it the noise and the loss of bandwidth shown under Connecting the receiver.
+- Current density is not checked by signoff. The tables above were computed from the drawn widths and the fast_hot currents.
 
-- The TIA loop gain is 7.9 at slow_hot and 12.2 at fast_cold against a target of 9 to 11 (stability testbench, commit 0250549). Beta falls to about 280 at slow_hot, where the Q1 base current is 13.0 uA.
-- VT sits at 2.07 to 2.10 V over the five corners (ac testbench, commit 0250549) against a budget of 1.81 to 2.05 V, because the drop across Rc is 0.47 V. The regulator keeps 0.925 V of headroom at 3.0 V and -40 C against the planned 0.95 V, and still regulates there.
+These plan targets are missed although every row of the specification is met:
+
+- The TIA loop gain is 7.9 at slow_hot and 12.2 at fast_cold against a target of 9 to 11 (stability testbench, commit 3be5eae). Beta falls to about 280 at slow_hot, where the Q1 base current is 13.0 uA.
+- VT sits at 2.07 to 2.10 V over the five corners (ac testbench, commit 3be5eae) against a budget of 1.81 to 2.05 V, because the drop across Rc is 0.47 V. The regulator keeps 0.925 V of headroom at 3.0 V and -40 C against the planned 0.95 V, and still regulates there.
 - The comparator chain gain is about 39 dB at tt against the planned 44 dB, and the input stage reaches 9.3 to 9.7 GHz at the slow corners against 10 GHz (scratch runs of the chain with ideal supplies). The signal at X still limits the chain fully.
 - The LV NMOS tails of the limiter and output_buffer stages see up to 1.24 V of Vds at fast_hot, because VT is high. This is above the LV devices' nominal 1.2 V.
 - The trim DAC range at slow_cold is 4.20 uA, 5 % above its limit, because IREFR there is about 13 % below its PTAT value.

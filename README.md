@@ -15,11 +15,11 @@ perlanephotoreceiver is a 5 Gb/s NRZ optical receiver channel for IHP SG13G2, fo
    trim DAC -- INR -- tia (replica) -- XR -- 100 Ohm / 16 pF -- XF
 ```
 
-The cells are hand-written SPICE subcircuits in netlist/, one a file: bias, regulator, tia (signal and replica), input_stage, limiter_stage (twice), output_buffer and current_dac (test and trim), tied together by the top cell receiver in netlist/receiver.spice. tia and input_stage are also drawn, by one KLayout script each in layout/, and every testbench simulates them from their extracted layouts. The datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and the failures met while designing doc/failures.rst.
+The cells are hand-written SPICE subcircuits in netlist/, one a file: bias, regulator, tia (signal and replica), input_stage, limiter_stage (twice), output_buffer and current_dac (test and trim), tied together by the top cell receiver in netlist/receiver.spice. tia and input_stage are also drawn, by one KLayout script each in layout/, and every testbench simulates them from their extracted layouts. The error-and-noise model (perlane/model.py) sums the TIA's noise sources, the replica's and the comparator's, with parameters that its testbench simulates from the same netlist at each corner, and gives the BER against photocurrent. The datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and the failures met while designing doc/failures.rst.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/receiver.toml` of commit 0250549, with tia and input_stage extracted and the other cells on the schematic with estimated wire loads. The worst corner of the five is given. The last four rows are the project's own.
+Figures from the sign-off run `signoff run signoff/receiver.toml` of commit 3be5eae, with tia and input_stage extracted and the other cells on the schematic with estimated wire loads. The model rows come from the error-and-noise model, whose parameters the model testbench simulates from the same netlist at each corner. The worst corner of the five is given. The last five rows are the project's own.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
@@ -41,15 +41,18 @@ Figures from the sign-off run `signoff run signoff/receiver.toml` of commit 0250
 | TIA loop phase margin | at least 45 deg | 65.3 deg | fast_cold |
 | Regulator phase margin | at least 45 deg | 64.0 deg | tt |
 | Start-up settling | at most 10 us | 1.00 us | fast_cold |
-| Model noise against .noise | within 15 % | not built yet | |
+| Model noise against .noise (model) | within 15 % | 2.94 % | fast_hot |
+| Sensitivity at BER 1e-12, threshold 0.5 uA off zero (model) | at most 20 uA pp | 5.59 uA pp | slow_hot |
 | PRBS7 errors with 50 mVpp VCC ripple at 1.1 GHz | 0 | 0 | every corner |
 | PRBS7 errors at +-250 uA | 0 | 0 | every corner |
 | Largest Vce over a -250 to +250 uA DC sweep, 3.6 V, 105 C | at most 1.5 V | 1.407 V | slow_hot |
 | Test-mode error of each mismatch sample, own wafer-test LSB | at most 0.3 uA | 0.073 uA | tt |
 
-The drawn cells are signed off on their own by `signoff run signoff/tia.toml` and `signoff run signoff/input_stage.toml`, each SIGNOFF PASS at commit 0250549: zero DRC errors, an LVS match, and the channel's bandwidth with that cell extracted at all five corners (4.16 and 4.10 GHz at slow_hot).
+The drawn cells are signed off on their own by `signoff run signoff/tia.toml` and `signoff run signoff/input_stage.toml`, each SIGNOFF PASS at commit 3be5eae: zero DRC errors, an LVS match, and the channel's bandwidth with that cell extracted at all five corners (4.16 and 4.10 GHz at slow_hot).
 
-The list of what is still open, with reasons, is signoff/pending. It holds the error-and-noise model, its row and its planted fault, and the stretch row offset_sigma.
+The list of what is still open, with reasons, is signoff/pending. It holds only the stretch row offset_sigma, which is missed.
+
+The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, sensitivity 4.41 to 5.59 uA peak to peak), `make trim-temperature` (the threshold of the 30 trimmed mismatch samples at -40 and 105 C, within -0.227 to +0.280 uA) and `make psrr` (supply rejection).
 
 ## Tools
 
@@ -69,7 +72,7 @@ make prbs     # the main job: the PRBS testbench at tt, with errors, eye and pow
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make BENCH CORNER=name` runs one testbench at one corner (ac, noise, prbs, prbs_ripple, prbs_overload, soa, dacs, testmode, trim, stability, startup), `make layout` draws tia and input_stage into build/layout/, `make build` checks the configuration and the generated PRBS include, `make crossings` runs the testbenches at the corner crossings recorded in the datasheet, `make psrr` records the supply rejection at the five corners, and `make plots` redraws the datasheet plots from the tt runs and the layouts. `.ci/run` runs `make test` on every landing.
+`make BENCH CORNER=name` runs one testbench at one corner (ac, noise, prbs, prbs_ripple, prbs_overload, soa, dacs, testmode, trim, model, stability, startup), `make layout` draws tia and input_stage into build/layout/, `make build` checks the configuration and the generated PRBS include, `make crossings` runs the testbenches at the corner crossings recorded in the datasheet, `make psrr` records the supply rejection at the five corners, `make ber` the model's BER curves at the five corners, `make trim-temperature` the trimmed threshold of the 30 mismatch samples at -40 and 105 C, and `make plots` redraws the datasheet plots from the tt runs and the layouts. `.ci/run` runs `make test` on every landing.
 
 ## Layout of the tree
 
@@ -77,10 +80,10 @@ make test     # pytest, then signoff run on every configuration in signoff/
 |---|---|
 | netlist/ | the cells and the top cell |
 | layout/ | the layout scripts of tia and input_stage |
-| benches/ | ngspice testbenches, the command testbenches for test mode and trim, the generated PRBS7 source |
-| perlane/ | trim script, PRBS7 generator, PRBS error and eye counter, Vce scan |
+| benches/ | ngspice testbenches, the command testbenches for test mode, trim, trim over temperature and the model with their shared ngspice session, the generated PRBS7 source |
+| perlane/ | error-and-noise model, trim script, PRBS7 generator, PRBS error and eye counter, Vce scan |
 | signoff/ | the sign-off configurations of the receiver and of both drawn cells, their locked limits and the pending list |
 | crossings/ | the configuration of the extra corner crossings, run outside CI |
-| records/ | the configuration of the records too long for CI (supply rejection) |
+| records/ | the configuration of the records too long for CI (supply rejection, BER, trim over temperature) |
 | tests/ | pytest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, failures, plots |
