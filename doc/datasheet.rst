@@ -104,7 +104,7 @@ The TIA terms act at IN, so each is multiplied by \|1 + j omega R_pd C_pd\|^2 to
 
    \mathrm{BER} = \tfrac14 \operatorname{erfc}\frac{\kappa I/2 - I_{os}}{\sqrt2\,\sigma} + \tfrac14 \operatorname{erfc}\frac{\kappa I/2 + I_{os}}{\sqrt2\,\sigma}
 
-with the threshold offset I_os and the eye closure kappa. kappa is the vertical eye of XF - X for PRBS7 at 20 uA peak to peak, divided by 20 uA times the transimpedance. It is taken at the decision input and never at the limiter output, whose swing is limited. The model testbench computes that eye from the channel's own response at the 1016 harmonics of one PRBS7 period up to 40 GHz, with 25 ps edges, which is exact for a linear TIA (X moves 13 mV at 20 uA). The offset is the specification's bound on the threshold after trim, 0.5 uA, so the sensitivity holds for every trimmed die.
+with the threshold offset I_os and the eye closure kappa. kappa is the vertical eye of XF - X for PRBS7 at 20 uA peak to peak, divided by 20 uA times the transimpedance. It is taken at the decision input and never at the limiter output, whose swing is limited. The model testbench computes that eye from the channel's own response at the 1016 harmonics of one PRBS7 period up to 40 GHz, with 25 ps edges, which is exact for a linear TIA (X moves 13 mV at 20 uA). The offset is the specification's bound on the threshold after trim, 0.5 uA, so the sensitivity holds for any die that meets the trim row.
 
 The model testbench (benches/model.py, ``make model``) runs in one ngspice session at the corner with the corner's models and the extracted cells. It takes:
 
