@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := ac noise prbs prbs_ripple prbs_overload soa dacs testmode trim model stability startup
 
-.PHONY: all setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr ber trim-temperature clean
+.PHONY: all setup plot-setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr ber trim-temperature clean
 
 all: build
 
@@ -17,6 +17,9 @@ setup:
 layout: setup
 	python3 layout/tia.py build/layout/tia.gds
 	python3 layout/input_stage.py build/layout/input_stage.gds
+
+plot-setup: setup
+	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
 
 validate:
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
@@ -42,8 +45,7 @@ crossings: setup layout
 	  signoff sim crossings/receiver.toml $$bench --corner $(CROSSINGS) -j 3 || exit 1; \
 	done
 
-plots: setup layout
-	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
+plots: plot-setup layout
 	signoff sim signoff/receiver.toml ac --corner tt
 	signoff sim signoff/receiver.toml noise --corner tt
 	signoff sim signoff/receiver.toml prbs --corner tt
@@ -52,13 +54,11 @@ plots: setup layout
 	PYTHONPATH=. python3 doc/plots.py
 	python3 doc/layout_plots.py
 
-psrr: setup layout
-	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
+psrr: plot-setup layout
 	signoff sim records/receiver.toml psrr --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
 	PYTHONPATH=. python3 doc/plots.py psrr
 
-ber: setup layout
-	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r doc/requirements.txt
+ber: plot-setup layout
 	signoff sim records/receiver.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
 	PYTHONPATH=. python3 doc/plots.py ber
 

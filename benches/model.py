@@ -94,15 +94,14 @@ def value_at(table, frequency, column=1):
     return float(np.interp(frequency, table[:, 0], table[:, column]))
 
 
-def run(session, analysis):
-    """An ac or noise analysis, once more in a new session if ngspice fails."""
-    try:
-        session.command(analysis)
-    except SimulationError as error:
-        print(f"'{analysis}' failed, a new session tries again: {error}")
-        session.start("1e12")
-        session.solve("op")
-        session.command(analysis)
+def falls_below(table, level, what):
+    """Frequency at which the second column first falls below level, interpolated on log scales."""
+    below = np.nonzero(table[:, 1] < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise SimulationError(f"{what} does not fall from above to below {level:.4g} between "
+                              f"{table[0, 0]:.3g} and {table[-1, 0]:.3g} Hz")
+    pair = table[below[0] - 1:below[0] + 1]
+    return float(np.exp(np.interp(math.log(level), np.log(pair[::-1, 1]), np.log(pair[::-1, 0]))))
 
 
 def measure(session, instances):
@@ -153,7 +152,7 @@ def measure(session, instances):
 
     # admittance at in through the loop cut
     session.alter_ac("vsig", 1)
-    run(session, "ac dec 10 1e6 1e9")
+    session.analyse("ac dec 10 1e6 1e9")
     admittance = session.table("real(-i(vsig)/v(in))", "imag(-i(vsig)/v(in))")
     figures["g_in"] = value_at(admittance, 1e6)
     figures["c_t"] = value_at(admittance, 100e6, 2) / (2 * math.pi * 100e6)
@@ -161,45 +160,36 @@ def measure(session, instances):
 
     # transimpedance
     session.alter_ac("ipd", 1)
-    run(session, "ac dec 20 1e6 40e9")
+    session.analyse("ac dec 20 1e6 40e9")
     zt = session.table("mag(v(xdut.x)-v(xdut.xf))")
     figures["zt"] = value_at(zt, 10e6)
-    falling = np.nonzero(zt[:, 1] < figures["zt"] / math.sqrt(2))[0]
-    if falling.size == 0:
-        raise SimulationError("X - XF does not fall 3 dB below 40 GHz")
-    print(f"transimpedance {20 * math.log10(figures['zt']):.2f} dBOhm, bandwidth "
-          f"{zt[falling[0], 0] / 1e9:.3f} GHz (grid of 20 points a decade)")
+    bandwidth = falls_below(zt, figures["zt"] / math.sqrt(2), "X - XF")
+    print(f"transimpedance {20 * math.log10(figures['zt']):.2f} dBOhm, bandwidth {bandwidth / 1e9:.3f} GHz "
+          "(20 points a decade)")
 
     # eye of xf - x at the harmonics of one prbs7 period, xf - x rising with the photocurrent
     period = PERIOD * TBIT
-    run(session, f"ac lin {EYE_HARMONICS} {1 / period} {EYE_HARMONICS / period}")
+    session.analyse(f"ac lin {EYE_HARMONICS} {1 / period} {EYE_HARMONICS / period}")
     response = session.table("real(v(xdut.xf)-v(xdut.x))", "imag(v(xdut.xf)-v(xdut.x))")
     eye = model.prbs7_eye(response[:, 0], response[:, 1] + 1j * response[:, 2], prbs7(PERIOD),
                           TBIT, TEDGE, AMPLITUDE)
     figures["eye_closure"] = eye / (2 * AMPLITUDE * figures["zt"])
-    print(f"vertical eye of X - XF at {2 * AMPLITUDE * 1e6:g} uA peak to peak: {eye * 1e3:.3f} mV")
+    print(f"vertical eye of XF - X at {2 * AMPLITUDE * 1e6:g} uA peak to peak: {eye * 1e3:.3f} mV")
 
     # whole channel to the first comparator stage, the figure that the model must match
-    run(session, "noise v(xdut.l0p, xdut.l0n) ipd dec 40 1e6 3.5e9")
+    session.analyse("noise v(xdut.l0p, xdut.l0n) ipd dec 40 1e6 3.5e9")
     channel_noise = session.value("inoise_total")
     session.alter_ac("ipd", 0)
 
     # reference filter, from the replica input to xf
     session.alter_ac("iinr", 1)
-    run(session, "ac dec 40 1e6 10e9")
+    session.analyse("ac dec 40 1e6 10e9")
     reference = session.table("mag(v(xdut.xf))")
-    low = reference[0, 1]
-    falling = np.nonzero(reference[:, 1] < low / math.sqrt(2))[0]
-    if falling.size == 0:
-        raise SimulationError("XF does not fall 3 dB below 10 GHz")
-    index = falling[0]
-    figures["f_ref"] = float(np.exp(np.interp(math.log(low / math.sqrt(2)),
-                                              np.log(reference[index - 1:index + 1, 1][::-1]),
-                                              np.log(reference[index - 1:index + 1, 0][::-1]))))
+    figures["f_ref"] = falls_below(reference, reference[0, 1] / math.sqrt(2), "XF")
     session.alter_ac("iinr", 0)
 
     # comparator input noise
-    run(session, "noise v(soutp, soutn) vsin dec 20 1e6 3.5e9")
+    session.analyse("noise v(soutp, soutn) vsin dec 20 1e6 3.5e9")
     figures["e_cmp"] = session.value("inoise_total") / math.sqrt(model.BAND_HZ[1] - model.BAND_HZ[0])
     return figures, channel_noise
 

@@ -128,6 +128,16 @@ class Session:
             failures.append(f"attempt {attempt + 1}: VT from {low:.4f} to {high:.4f} V against {expected}")
         raise SimulationError(f"'{analysis}' found no valid solution: " + "; ".join(failures))
 
+    def analyse(self, analysis):
+        """Run an ac or noise analysis, once more in a new session if ngspice fails."""
+        try:
+            self.command(analysis)
+        except SimulationError as error:
+            print(f"'{analysis}' failed, a new session tries again: {error}")
+            self.start(SHUNTS[1])
+            self.solve("op")
+            self.command(analysis)
+
     def alter(self, source, value):
         self.sources[source] = value
         self.command(f"alter {source} dc={value}")

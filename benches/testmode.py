@@ -159,6 +159,26 @@ def tester_procedure(channel, folder, name, trim_read, lsb=None):
     return None, trim_read, None
 
 
+def production_read(channel, folder):
+    """Wafer-test LSB, threshold at TRIM 32 and test-mode read of one die, all at the wafer-test temperature.
+
+    Returns the threshold at TRIM 32, the predicted threshold (None when the script could not read
+    the die), the TRIM of the last read and the new TRIM, which stays at 32 for an untrimmable die."""
+    if channel.temp_c != LSB_TEMP_C:
+        raise SimulationError(f"the production trim runs at {channel.temp_c:g} C, not at the wafer-test {LSB_TEMP_C:g} C")
+    lsb, operating = channel.measure_lsb_ua()
+    print(f"wafer-test LSB {lsb:.5f} uA, IN held at {operating:.4f} V")
+
+    untrimmed = channel.true_threshold_ua(32)
+    print(f"threshold at TRIM 32: {untrimmed:.4f} uA")
+
+    predicted, trim_read, trim = tester_procedure(channel, folder, "read", 32, lsb)
+    if trim is None:
+        print("the trim script gave no code, TRIM stays at 32")
+        trim = 32
+    return untrimmed, predicted, trim_read, trim
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     channels = []

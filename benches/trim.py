@@ -5,32 +5,19 @@ import sys
 from pathlib import Path
 
 from session import SimulationError
-from testmode import LSB_TEMP_C, Channel, tester_procedure
+from testmode import Channel, production_read
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     channel = Channel(folder, "trim")
     try:
-        # the sample runs at the wafer-test temperature, so its own lsb is read in the same session
-        if channel.temp_c != LSB_TEMP_C:
-            raise SimulationError(f"the trim bench runs at {channel.temp_c:g} C, not at the wafer-test {LSB_TEMP_C:g} C")
-        lsb, operating = channel.measure_lsb_ua()
-        print(f"wafer-test LSB {lsb:.5f} uA, IN held at {operating:.4f} V")
-
-        untrimmed = channel.true_threshold_ua(32)
-        print(f"threshold at TRIM 32: {untrimmed:.4f} uA")
-
-        predicted, trim_read, trim_new = tester_procedure(channel, folder, "read", 32, lsb)
+        untrimmed, predicted, trim_read, trim_new = production_read(channel, folder)
         if predicted is not None:
             read_true = untrimmed if trim_read == 32 else channel.true_threshold_ua(trim_read)
             print(f"test mode at TRIM {trim_read}: predicted {predicted:.4f} uA, true {read_true:.4f} uA, "
                   f"error {predicted - read_true:+.4f} uA")
             testmode_error = abs(predicted - read_true)
-        if trim_new is None:
-            # an untrimmable die is left at TRIM 32, so the row sees its untrimmed threshold
-            print("the trim script gave no code, TRIM stays at 32")
-            trim_new = 32
         trimmed = channel.true_threshold_ua(trim_new) if trim_new != 32 else untrimmed
         print(f"last read at TRIM {trim_read}, new TRIM {trim_new}, threshold {trimmed:.4f} uA")
         print(f"trimmed_ua = {trimmed:.5f}")

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from session import SimulationError
-from testmode import LSB_TEMP_C, Channel, tester_procedure
+from testmode import LSB_TEMP_C, Channel, production_read
 
 COLD_C = -40.0
 HOT_C = 105.0
@@ -19,18 +19,7 @@ def main():
         # production trim, the same steps as the trim bench
         channel = Channel(folder, "trim")
         channels.append(channel)
-        if channel.temp_c != LSB_TEMP_C:
-            raise SimulationError(f"the trim runs at {channel.temp_c:g} C, not at the wafer-test {LSB_TEMP_C:g} C")
-        lsb, operating = channel.measure_lsb_ua()
-        print(f"wafer-test LSB {lsb:.5f} uA, IN held at {operating:.4f} V")
-
-        untrimmed = channel.true_threshold_ua(32)
-        print(f"threshold at TRIM 32: {untrimmed:.4f} uA")
-
-        predicted, trim_read, trim = tester_procedure(channel, folder, "read", 32, lsb)
-        if trim is None:
-            print("the trim script gave no code, TRIM stays at 32")
-            trim = 32
+        untrimmed, _, trim_read, trim = production_read(channel, folder)
         trimmed = channel.true_threshold_ua(trim) if trim != 32 else untrimmed
         print(f"last read at TRIM {trim_read}, new TRIM {trim}, threshold {trimmed:.4f} uA at {LSB_TEMP_C:g} C")
         channel.close()

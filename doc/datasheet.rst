@@ -42,10 +42,10 @@ Connecting the receiver
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 - The photodiode cathode goes to VPD and its anode to IN, and nothing else may load either pin. VPD is decoupled on chip and carries the mean photocurrent through 1 kOhm, so at the 250 uA overload it sits about 0.25 V below VCC.
-- IN is the most sensitive node. Its total capacitance C_T is 0.380 pF at tt, of which the photodiode is 0.25 pF. The model gives 0.6 % more integrated noise for each 10 fF of extra wiring on IN, and the bandwidth falls as well (a second 0.25 pF on IN takes it from 4.89 to 3.19 GHz at tt, see the planted fault under Noise and bit error model).
+- IN is the most sensitive node. Its total capacitance C_T is 0.380 pF at tt (model testbench, sign-off run of commit 3be5eae), of which the photodiode is 0.25 pF. The model, evaluated with that run's tt parameters and C_T raised, gives 0.6 % more integrated noise for each 10 fF of extra wiring on IN. The bandwidth falls as well: a second 0.25 pF on IN takes it from 4.89 to 3.19 GHz at tt (see the planted fault under Noise and bit error model).
 - DOUTP and DOUTN drive the CDR directly. The testbenches load them with 150 fF across the pair and 20 fF of wiring on each side.
 - In operation TEST is held low and TRIM holds the code that the production trim wrote (see Test mode and trim). TDAC may then take any value.
-- The supply current is 15.9 mA at 3.3 V and 27 C, which is 52.4 mW.
+- The supply current is 15.9 mA at 3.3 V and 27 C, which is 52.4 mW (prbs testbench, sign-off run of commit 3be5eae).
 
 Results
 -------
@@ -262,6 +262,8 @@ Layout
 
 The tia and input_stage cells are drawn by one KLayout script each (layout/tia.py, layout/input_stage.py) from the PDK's PCells, with wires placed by coordinates. ``make layout`` writes the GDS to build/layout/, and ``make plots`` redraws the pictures below (doc/layout_plots.py). Each cell has a configuration of kind analog (signoff/tia.toml, signoff/input_stage.toml) that runs the PDK's KLayout DRC, Magic and netgen LVS, the capacitance extraction, and the channel's ac testbench with that cell extracted at all five corners. signoff/receiver.toml simulates every testbench with both cells extracted. The other cells are schematics with estimated wire loads, and the loads on X and XR now stand for the route between the drawn cells alone.
 
+Sizes come from the layout check and wiring from the extraction of the sign-off runs of commit 3be5eae.
+
 ===========  =============  ==========  ============================  ========================================
 Cell         Size (um)      Area (um2)  Extracted wiring (fF)         Main nets (fF)
 ===========  =============  ==========  ============================  ========================================
@@ -299,7 +301,7 @@ F strap to the sink                   M3     1.555  1.97       1.27  2
 Sink drain and source strips          M2     0.8    0.39       0.49  2
 ====================================  =====  =====  =========  ====  ======
 
-Rc's contact bars are 9.86 um long at each end, about 29 contacts' worth, or 0.16 mA each, and 21 Via1 (and 21 Via2 at the VT end) carry its 4.74 mA at 0.23 mA a via. Each Q2 collector has 4 Via1 (0.15 mA each).
+The model testbench's fast_hot run in the sign-off run of commit 3be5eae gives Q1's collector current as 4.75 mA, in line with the 4.74 mA taken here. Rc's contact bars are 9.86 um long at each end, about 29 contacts' worth, or 0.16 mA each, and 21 Via1 (and 21 Via2 at the VT end) carry its 4.74 mA at 0.23 mA a via. Each Q2 collector has 4 Via1 (0.15 mA each).
 
 ====================================  =====  =====  =========  ====  ======
 input_stage strap                     Layer  Width  Current    mA    Limit
@@ -358,6 +360,8 @@ Against 27 C each sample's threshold moves by -0.169 to +0.156 uA at -40 C and b
 DAC references
 --------------
 
+LSB and full scale at tt come from the dacs testbench of the sign-off run of commit 3be5eae.
+
 ==========  ==============  ====================  =================================
 DAC         LSB at 27 C     Full scale at 27 C    Reference from bias
 ==========  ==============  ====================  =================================
@@ -393,10 +397,10 @@ The plots are made by ``make plots`` (doc/plots.py and doc/layout_plots.py) from
 Known limits
 ------------
 
-- The offset sigma before trim is 2.04 uA over the 30 mismatch samples at tt, against the stretch limit of 0.8 uA. The trim takes it out (the threshold after trim stays within 0.28 uA from -40 to 105 C), but the trim range at tt, 6.2 uA at its smaller end, is only about 3 sigma of that spread, so a die further out cannot be trimmed to zero. The spread was simulated at tt alone.
-- The worst supply rejection is 19.5 uA per V near 87 MHz at slow_hot, close to the reference filter corner, which is about 1 uA peak to peak for 50 mVpp of ripple there. Only the 1.1 GHz case is a row.
-- The largest Vce under a 250 uA DC overload is 1.407 V at slow_hot, 0.09 V below the limit.
-- The model's comparator term is the input_stage alone. The limiter stages' noise, divided by the input stage's gain of about 5, is left out, and so are the cascode, the follower and the bias cells. With them left out the model stays within 0.6 to 2.9 % of .noise.
+- The offset sigma before trim is 2.04 uA over the 30 mismatch samples at tt (sign-off run of commit 3be5eae), against the stretch limit of 0.8 uA. The trim takes it out (the threshold after trim stays within 0.28 uA from -40 to 105 C), but the trim range at tt, 6.2 uA at its smaller end, is only about 3 sigma of that spread, so a die further out cannot be trimmed to zero. The spread was simulated at tt alone.
+- The worst supply rejection is 19.5 uA per V near 87 MHz at slow_hot (``make psrr``, commit 3be5eae), close to the reference filter corner, which is about 1 uA peak to peak for 50 mVpp of ripple there. Only the 1.1 GHz case is a row.
+- The largest Vce under a 250 uA DC overload is 1.407 V at slow_hot, 0.09 V below the limit (sign-off run of commit 3be5eae).
+- The model's comparator term is the input_stage alone. The limiter stages' noise, divided by the input stage's gain of about 5, is left out, and so are the cascode, the follower and the bias cells. With them left out the model stays within 0.6 to 2.9 % of .noise (sign-off run of commit 3be5eae).
 - The photodiode is the specification's bench model (0.25 pF with 20 Ohm). A larger photodiode raises C_T and with it the noise and the loss of bandwidth shown under Connecting the receiver.
 - Current density is not checked by signoff. The tables above were computed from the drawn widths and the fast_hot currents.
 

@@ -106,5 +106,5 @@ Model testbench
 ---------------
 
 - The first .noise of the input_stage block named its output nodes in upper case. ngspice matched them to no node, so the same analysis gave an integrated noise of zero in batch mode, and in the pipe session it stopped with "incomplete CKTunsetup()". The nodes of every noise command are now written in lower case.
-- The first eye of the channel's response came out at -26.4 mV at tt, because the comparator takes XF - X as its positive input (L0P is high for photocurrent into IN) and X - XF falls with the photocurrent. The eye is now taken from XF - X, which gives 26.2 mV at 20 uA peak to peak.
+- The first eye of the channel's response came out at -26.4 mV at tt (scratch run of the model testbench), because the comparator takes XF - X as its positive input (L0P is high for photocurrent into IN) and X - XF falls with the photocurrent. The eye is now taken from XF - X, which gives 26.2 mV at 20 uA peak to peak.
 - The deck's title line named the error-and-noise model, and the session's check for ngspice errors, which looks for the word in every line of output, refused the deck at its first command, because ngspice echoes the title. The check now passes over the echoed title line, and the title names the noise and sensitivity model.

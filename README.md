@@ -52,7 +52,7 @@ The drawn cells are signed off on their own by `signoff run signoff/tia.toml` an
 
 The list of what is still open, with reasons, is signoff/pending. It holds only the stretch row offset_sigma, which is missed.
 
-The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, sensitivity 4.41 to 5.59 uA peak to peak), `make trim-temperature` (the threshold of the 30 trimmed mismatch samples at -40 and 105 C, within -0.227 to +0.280 uA) and `make psrr` (supply rejection).
+The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, sensitivity 4.41 to 5.59 uA peak to peak, run at commit 3be5eae), `make trim-temperature` (the threshold of the 30 trimmed mismatch samples at -40 and 105 C, within -0.227 to +0.280 uA, run on the files of commit f124e03) and `make psrr` (supply rejection, run at commit 3be5eae).
 
 ## Tools
 
