@@ -19,7 +19,7 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 
 .options method=gear reltol=1e-4
 .save v(xdut.xch.l2p) v(xdut.xch.l2n) v(doutp) v(doutn) v(vcc) i(vvcc)
-.tran 1p {tstop} 0 2p
+.tran 2p {tstop} 0 5p
 
 .control
 run
