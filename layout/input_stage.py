@@ -34,9 +34,10 @@ VIA_ARRAY_SPACE = 0.29
 CONTACT = 0.16
 CONTACT_SPACE = 0.18
 
-# collector straps, outwards from the centre of their row
-INNER_STRAP = (4.1, 4.7)
-OUTER_STRAP = (6.1, 6.7)
+# collector straps, outwards from the centre of their row, 4 um apart so that OUTP and OUTN
+# couple little along the row
+INNER_STRAP = (2.0, 2.5)
+OUTER_STRAP = (6.5, 7.0)
 
 # base straps in the channel between the rows
 INP_STRAP = (-2.1, -1.8)
@@ -50,13 +51,13 @@ RISER_OFFSET = 3.0
 TRUNK_HALF = 0.75
 
 LOAD_GAP = 1.0
-LOAD_Y = 8.2
+LOAD_Y = 8.5
 LOAD_PAD = (LOAD_Y - 0.7, LOAD_Y + 0.3)
 VT_STRAP = (LOAD_Y + 2.7, LOAD_Y + 4.7)
 
-TAIL_TOP = -17.0
-DRAIN_BUS = (-16.2, -14.2)
-GROUND_BUS = (-39.18, -37.18)
+TAIL_TOP = -17.3
+DRAIN_BUS = (-16.5, -14.5)
+GROUND_BUS = (-39.48, -37.48)
 
 layout, top = new_layout("input_stage")
 
