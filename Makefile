@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := ac noise prbs prbs_ripple prbs_overload soa dacs testmode trim model stability startup
 
-.PHONY: all setup plot-setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr ber trim-temperature clean
+.PHONY: all setup plot-setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr ber trim-temperature strap-resistance clean
 
 all: build
 
@@ -64,6 +64,10 @@ ber: plot-setup layout
 
 trim-temperature: setup layout
 	signoff sim records/receiver.toml trim_temperature --corner tt --samples 30 -j 3
+
+strap-resistance: setup layout
+	signoff sim records/tia_rc.toml noise --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2
+	signoff sim signoff/receiver.toml noise --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2
 
 clean:
 	rm -rf build
