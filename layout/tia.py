@@ -166,7 +166,7 @@ def draw(path):
     d.place(rf, rf_x, rf_y, turned=True)
     d.pin("Metal1", "FB", rf_far, rf_y + 0.02, rf_far + 0.3, rf_y + 1.98)
 
-    # input strap, fed at its centre, one via row at every q1 base
+    # input strap, one via row at every q1 base
     d.box("Metal2", rf_x + 0.13, IN_STRAP[0], Q1_COLUMNS[-1] + NPN_STRIP, IN_STRAP[1])
     d.via1(rf_x + 0.13, IN_STRAP[0], rf_x + 0.43, IN_STRAP[1])
     for x in Q1_COLUMNS:
@@ -174,6 +174,8 @@ def draw(path):
         d.base_vias(x, ROW_B)
         d.box("Metal2", x - 0.35, IN_STRAP[1], x + 0.35, at(ROW_A, BASE[1]) - 0.02)
         d.box("Metal2", x - 0.35, at(ROW_B, BASE[1]) + 0.02, x + 0.35, IN_STRAP[0])
+
+    # the pin sits at the middle of the strap, between the ground risers, and is reached from above
     d.pin("Metal2", "IN", -0.5, IN_STRAP[0], 0.5, IN_STRAP[1])
 
     # q1 emitters, one metal3 and metal4 strap a row, fed at its centre by two risers to the pin
