@@ -11,6 +11,10 @@ EMITTER_HALF = 0.925
 RING_METAL = (2.7, 3.1)
 RING_TOP = 3.5
 
+# metal1 on the outer side of each row's ring, as far as it goes from the inner collector strap
+RING_LINE = (3.27, 3.53)
+RING_LINE_GAP = 0.6
+
 # rppd w=4u l=2.8u and nmos w=114u ng=6
 LOAD_WIDTH = 4.0
 LOAD_LOW_CUT = (-0.375, -0.185)
@@ -125,6 +129,7 @@ base_strap = {"INP": INP_STRAP, "INN": INN_STRAP}
 first = PITCH
 last = (COLUMNS - 2) * PITCH
 
+outer_stubs = set()
 for centre, mirrored, odd_side, (inner_net, outer_net), stub_offset in rows:
     direction = -1 if mirrored else 1
     even_side = "N" if odd_side == "P" else "P"
@@ -148,6 +153,8 @@ for centre, mirrored, odd_side, (inner_net, outer_net), stub_offset in rows:
         # collector stub
         low, high = collector_strap[collector_net[side]]
         rect("Metal1", x - 0.2, centre + direction * COLLECTOR_STRIP[0], x + 0.2, centre + direction * high)
+        if (low, high) == OUTER_STRAP:
+            outer_stubs.add(column)
         cuts("Via1", x - 0.095, centre + direction * (low + 0.1), x + 0.095, centre + direction * (high - 0.1))
 
         # base stub into the channel
@@ -196,6 +203,32 @@ for (x1, x2), net in ((outn_riser, "OUTN"), (outp_riser, "OUTP")):
             low, high = centre - high, centre - low
         stack(2, 4, x1, low, x2, high)
     pin("Metal4", net, x1, 1.5, x2, 3.0)
+
+# outer ring lines, contacted along their length and bridged on metal2 over the metal1 that
+# crosses them
+# both rows are broken alike, at every outer stub, at the dummy bars (which cross the first
+# row's line alone) and under both risers, so that both sides see the same metal
+breaks = {(column * PITCH - 0.2, column * PITCH + 0.2) for column in outer_stubs}
+for x1, x2 in (outn_riser, outp_riser):
+    column = round((x1 + x2) / 2 / PITCH)
+    breaks.add((column * PITCH - 0.2, column * PITCH + 0.2))
+for column, (bar_left, bar_right) in DUMMY_BARS.items():
+    breaks.add((column * PITCH + bar_left, column * PITCH + bar_right))
+gaps = [(x1 - RING_LINE_GAP, x2 + RING_LINE_GAP) for x1, x2 in sorted(breaks)]
+ends = [-RING_METAL[1]] + [x for gap in gaps for x in gap] + [(COLUMNS - 1) * PITCH + RING_METAL[1]]
+contact_span = (-RING_METAL[0] + 0.4, (COLUMNS - 1) * PITCH + RING_METAL[0] - 0.4)
+
+for centre, mirrored, *_ in rows:
+    low, high = sorted(centre - y if mirrored else centre + y for y in RING_LINE)
+    middle = (low + high) / 2
+    for start, end in zip(ends[::2], ends[1::2]):
+        rect("Metal1", start, low, end, high)
+        cuts("Cont", max(start + 0.4, contact_span[0]), low + 0.05, min(end - 0.4, contact_span[1]), high - 0.05,
+             CONTACT, CONTACT_SPACE)
+    for left, right in gaps:
+        rect("Metal2", left - 0.29, low, right + 0.29, high)
+        rect("Via1", left - 0.24, middle - 0.095, left - 0.05, middle + 0.095)
+        rect("Via1", right + 0.05, middle - 0.095, right + 0.24, middle + 0.095)
 
 # loads
 load = pcell(layout, "rppd", w="4u", l="2.8u")
