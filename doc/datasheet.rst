@@ -262,52 +262,64 @@ Layout
 
 The tia and input_stage cells are drawn by one KLayout script each (layout/tia.py, layout/input_stage.py) from the PDK's PCells, with wires placed by coordinates. ``make layout`` writes the GDS to build/layout/, and ``make plots`` redraws the pictures below (doc/layout_plots.py). Each cell has a configuration of kind analog (signoff/tia.toml, signoff/input_stage.toml) that runs the PDK's KLayout DRC, Magic and netgen LVS, the capacitance extraction, and the channel's ac testbench with that cell extracted at all five corners. signoff/receiver.toml simulates every testbench with both cells extracted. The other cells are schematics with estimated wire loads, and the loads on X and XR now stand for the route between the drawn cells alone.
 
-Sizes come from the layout check and wiring from the extraction of the sign-off runs of commit 3be5eae.
+Sizes come from the layout check and wiring from the extraction of the sign-off runs of SIGNOFF_COMMIT.
 
-===========  =============  ==========  ============================  ========================================
+===========  =============  ==========  ============================  ==============================================
 Cell         Size (um)      Area (um2)  Extracted wiring (fF)         Main nets (fF)
-===========  =============  ==========  ============================  ========================================
-tia          90.0 x 30.0    2696        168.3, most between supplies  IN 9.6, X 28.4, FB 0.4
-input_stage  105.3 x 52.1   5484        154.1                         INN 16.6, INP 16.6, OUTP 32.2, OUTN 32.3
-===========  =============  ==========  ============================  ========================================
+===========  =============  ==========  ============================  ==============================================
+tia          75.8 x 32.1    2429        165.4, mostly the sink and    IN 10.7, X 30.1, FB 0.4
+                                        C1 to GND
+input_stage  105.3 x 52.7   5547        155.8                         INN 16.6, INP 16.6, OUTP 31.1, OUTN 31.2,
+                                                                      OUTP to OUTN 3.8
+===========  =============  ==========  ============================  ==============================================
 
-In tia, Q1's twelve instances form one row at a 6.7 um pitch with the IN strap under their bases, and Rf stands at the left end of that row with its far end brought out as the pin FB beside F. The cascode row of eight sits above, then two follower rows of eight that share one VFC collector plate. Node X is one Metal2 strap between the cascode collectors and the follower bases, with Rc at its right end. The follower sink and the substrate tie are at the left.
+In tia, Q1's twelve instances form two rows of six at a 5.8 um pitch. The lower row is mirrored, so all twelve bases face one channel between the rows. The IN strap runs along that channel on Metal2, 1.0 um wide and about 35 um long, with two Via1 onto every base, and its pin sits at the middle of the strap. The level above reaches IN from above, within 2.15 um of the strap's centre and between the two ground risers. Rf lies along the channel at its left end, and its far end is the pin FB, 0.5 um from the F pin. Each Q1 row has its own emitter strap on Metal3 and Metal4, fed at its centre by two 1.5 um Metal4 risers that drop to the GND pin at the bottom centre. The cascode row of eight and two mirrored follower rows of eight, which share one VFC plate, sit above. Node X is a Metal2 strap along the cascode collectors, doubled on Metal3 towards Rc at its right end, and one Metal4 riser takes it to the upper follower bases. The follower sink sits at the upper left and returns to the GND pin on its own Metal3 strap, so its current never flows in the Q1 emitter straps.
 
-In input_stage, the sixteen instances of each side and a dummy at each end form two rows of eighteen. The order is a checkerboard (ABAB in one row, BABA in the other), so both sides share a centroid in x and y, and the second row is mirrored so that both rows' bases face one channel that carries the INP and INN straps. The collector and base straps change places between the rows, so each side has the same stub lengths and crossings (INN and INP agree within 0.4 % in the extraction). The dummies have collector, base and emitter tied to VT, and LVS drops them as shorted devices. The tail NMOS is centred below the array and the two loads sit symmetrically above it.
+Every npn13G2 in tia shares its substrate ring with its neighbours, and every ring line carries Metal1 and a row of contacts. The ring line under the IN strap is contacted only where the rings across it meet it, every 5.8 um, to keep IN's capacitance down. In input_stage the outer ring line of each row carries Metal1 and a contact row, bridged on Metal2 where a collector stub or a dummy bar crosses it, and both rows have the same breaks so that both sides see the same load. The ring line in the base channel is not contacted, because the base stubs cross it. The largest distance from an emitter window to a substrate contact is 2.9 um in tia and 3.1 um in input_stage (edge to edge, from the GDS with contacts taken as Cont inside Activ and pSD, measured with a KLayout script outside the repository). The kit's latch-up rules pass whether or not a ring is contacted, so this distance is the figure that shows the ties.
+
+In input_stage, the sixteen instances of each side and a dummy at each end form two rows of eighteen. The order is a checkerboard (ABAB in one row, BABA in the other), so both sides share a centroid in x and y, and the second row is mirrored so that both rows' bases face one channel that carries the INP and INN straps. The collector and base straps change places between the rows, so each side has the same stub lengths and crossings. The collector straps of each row are 0.5 um wide and 4.0 um apart, with the inner one 2.0 to 2.5 um from the row centre, which puts 3.8 fF between OUTP and OUTN where the first drawing had 8.2 fF over 1.4 um of spacing. A VT shield at the old pitch was tried and put 16 fF on each output to VT, more than it removed. The dummies have collector, base and emitter tied to VT, and LVS drops them as shorted devices. The tail NMOS is centred below the array and the two loads sit symmetrically above it.
 
 .. figure:: figures/layout_tia.png
 
-   tia as drawn, 90 um by 30 um (``make plots``, commit 3be5eae).
+   tia as drawn, 75.8 um by 32.1 um (``make plots``, commit PLOT_COMMIT).
 
 .. figure:: figures/layout_input_stage.png
 
-   input_stage as drawn, 105 um by 52 um (``make plots``, commit 3be5eae).
+   input_stage as drawn, 105.3 um by 52.7 um (``make plots``, commit PLOT_COMMIT).
 
 Current density
 ~~~~~~~~~~~~~~~
 
 Straps, vias and contacts are sized for the currents at fast_hot against the SG13G2 Process Specification, section Maximum Current Densities (105 C, 11 years): 1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 0.3 mA a contact and 0.4 mA a via. signoff does not check current density, so the tables below take the drawn widths and the fast_hot operating point of the schematic (tia: Rc 4.74 mA, follower 1.97 mA; input_stage: the 2.2 mA design tail current, fully switched where that is worse).
 
-====================================  =====  =====  =========  ====  ======
-tia strap                             Layer  Width  Current    mA    Limit
-                                             (um)   (mA)       /um   mA/um
-====================================  =====  =====  =========  ====  ======
-GND strap (all of the cell)           M3     4.0    6.71       1.68  2
-VT strap                              M3     3.0    4.74       1.58  2
-X strap                               M2     2.9    4.74       1.63  2
-C1 strap, worst segment               M2     1.19   1.19       1.0   2
-VFC plate                             M1     5.54   1.97       0.36  1
-F strap to the sink                   M3     1.555  1.97       1.27  2
-Sink drain and source strips          M2     0.8    0.39       0.49  2
-====================================  =====  =====  =========  ====  ======
+==========================================  =====  =====  =========  ====  ======
+tia strap                                   Layer  Width  Current    mA    Limit
+                                                   (um)   (mA)       /um   mA/um
+==========================================  =====  =====  =========  ====  ======
+Q1 emitter strap, one row, beside a riser   M3+M4  1.6    0.79       0.25  2
+GND riser to the pin, each of two           M4     1.5    2.38       1.58  2
+Sink return strap, left edge                M3     2.0    1.97       0.99  2
+Sink return strap, along the bottom         M3     2.4    1.97       0.82  2
+Sink ground bar                             M2+M3  1.2    1.97       0.82  2
+Sink drain and source strips                M2     0.8    0.39       0.49  2
+C1 strap below the lower row, at the riser  M2     1.44   2.38       1.65  2
+C1 riser at the right end                   M2     1.6    2.38       1.48  2
+C1 strap above the upper row, worst         M2     1.4    1.78       1.27  2
+C1 feed into each Q2 emitter                M2     0.6    0.59       0.99  2
+X strap, Metal2 alone                       M2     1.92   2.96       1.54  2
+X strap, doubled, at Rc                     M2+M3  1.92   4.74       1.23  2
+VT plate from Rc                            M3     10.0   4.74       0.47  2
+F strap, one row                            M3     1.6    0.99       0.62  2
+VFC plate                                   M2     4.64   1.97       0.42  2
+==========================================  =====  =====  =========  ====  ======
 
-The model testbench's fast_hot run in the sign-off run of commit 3be5eae gives Q1's collector current as 4.75 mA, in line with the 4.74 mA taken here. Rc's contact bars are 9.86 um long at each end, about 29 contacts' worth, or 0.16 mA each, and 21 Via1 (and 21 Via2 at the VT end) carry its 4.74 mA at 0.23 mA a via. Each Q2 collector has 4 Via1 (0.15 mA each).
+Where two layers are stacked, the width is that of each, and the current density is taken over both. Each Q1 emitter has 9 Via2 (0.044 mA each) and each Q1 collector 4 Via1 (0.10 mA each). Each Q2 collector has 4 Via1 (0.15 mA each). Rc's contact bars are 9.86 um long at each end, about 29 contacts' worth, or 0.16 mA each, and 21 Via1 (and 21 Via2 at the VT end) carry its 4.74 mA at 0.23 mA a via. The risers reach the GND pin's Metal3 through 75 Via3 (0.06 mA each), each sink drain strip reaches the F straps through 10 Via2 (0.04 mA each), and the sink ground bar has 87 Via2.
 
 ====================================  =====  =====  =========  ====  ======
 input_stage strap                     Layer  Width  Current    mA    Limit
                                              (um)   (mA)       /um   mA/um
 ====================================  =====  =====  =========  ====  ======
-Collector strap, worst segment        M2     0.6    0.55       0.92  2
+Collector strap, worst segment        M2     0.5    0.55       1.1   2
 Collector riser to the load           M4     2.0    2.2        1.1   2
 VT strap over the loads               M3     2.0    2.2        1.1   2
 Emitter trunk below the second row    M4     1.5    2.2        1.47  2
@@ -316,6 +328,15 @@ Ground bus                            M2     2.0    2.2        1.1   2
 ====================================  =====  =====  =========  ====  ======
 
 Each riser joins a row strap through 5 Via2 and 5 Via3 (0.22 mA a via), and each load head through 9 Via1 and 10 Via2 and Via3 (at most 0.24 mA a via).
+
+Strap resistance
+~~~~~~~~~~~~~~~~
+
+The sign-off extraction is capacitance only. ``make strap-resistance`` runs the noise testbench with tia extracted with wire resistance (records/tia_rc.toml, parasitics "rc") beside the capacitance-only run of signoff/receiver.toml, at the five corners. Magic gives the npn13G2 terminals no resistance and puts all twelve Q1 bases and emitters on the pin's own node, so that run cannot see the strap under the Q1 bases and emitters, and it reads about 0.2 % below the capacitance-only figure because it moves IN's wiring capacitance onto Rf's terminal.
+
+STRAP_TABLE
+
+The strap under the bases and emitters was estimated instead with a hand ladder of the drawn straps and vias added to the capacitance-only netlist (Magic's sheet and via resistances, typical at tt and the high set at slow_hot and fast_hot, no temperature scaling), in scratch ngspice runs outside the repository. It raises the integrated noise by 0.4 % at tt and 0.7 % at slow_hot and spreads the Q1 emitters by 0.40 mV at tt and 0.66 mV at fast_hot. The same ladder on the previous drawing, with IN on a 0.3 um Metal1 strap fed from one end and the sink's current in the emitter strap, gave 5.2 % and 6.0 % more noise and 4.6 mV and 7.2 mV of emitter spread.
 
 Test mode and trim
 ------------------

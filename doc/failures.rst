@@ -100,7 +100,17 @@ Layout of input_stage
 - Two rows of npn13G2 cells at a 6.46 um step left their substrate rings 0.20 um apart against the 0.21 um of rule Act.b. The rows now share their rings at a 5.76 um step, with a 5.8 um pitch in each row.
 - Via arrays centred on the 0.325 um dummy bars landed off the 5 nm grid (DRC V1.a and the via off-grid check). Each array's origin is snapped to 5 nm.
 - The tail's 19 um fingers put n+ more than 20 um from a substrate tie (rule LU.b). Four ptap1 ties now sit on each side of the tail.
-- The first drawing coupled 20 fF between OUTN and OUTP through 0.8 um collector straps 0.5 um apart, which cost about 30 MHz of bandwidth at tt. The straps are now 0.6 um wide and 1.4 um apart, and each stub stops at its own strap.
+- The first drawing coupled 20 fF between OUTN and OUTP through 0.8 um collector straps 0.5 um apart, which cost about 30 MHz of bandwidth at tt. The straps became 0.6 um wide and 1.4 um apart, with each stub stopping at its own strap, and were later moved 4 um apart (see Redrawn tia and input_stage).
+
+Redrawn tia and input_stage
+---------------------------
+
+- The first full drawing of the folded tia failed DRC V1.c1 at 176 places. The sink's Via1 columns sat on the PCell's 0.16 um Metal1 strips once the 0.3 um Metal1 cover of each strip had been dropped. The cover is back.
+- DRC M4.c1 failed at 20 places because the X riser had been narrowed to 0.6 um while its Via3 array was still sized for 1.0 um. The array was narrowed with it.
+- The first folded tia raised IN from 9.6 to 14.1 fF and X from 28.4 to 40.1 fF (scratch extraction). The X strap covered the follower base strips beside their emitter pads (12.7 fF from X to F), and the IN strap was 1.2 um wide over a fully contacted Metal1 ring. The ring under IN is now contacted only where the rings across it meet it, the stubs are narrower, Rf lies along the channel and one riser takes X to the upper followers, which gives IN 10.7 fF and X 30.1 fF.
+- A VT shield between the input_stage output straps at the old pitch put 16 fF on each output to VT, more than the 8.2 fF of coupling it removed (scratch extraction). The straps were spaced 4 um apart instead.
+- Contacted ring lines in input_stage first added about 2.1 fF to each output (a 0.4 um line with no break under the OUTP riser), and Metal3 bridges put OUTP and OUTN 1.6 % apart because two bridges sat under the OUTN riser and none under the OUTP riser (scratch extractions). The line is now 0.26 um wide, bridged on Metal2, and broken alike under both risers, which leaves the outputs 0.35 % apart.
+- Scratch ngspice runs of extracted netlists outside signoff stopped with "incomplete or empty netlist", because the PDK's OSDI models load only through signoff's own .spiceinit. A copy of that file with its osdi lines serves such runs.
 
 Model testbench
 ---------------
