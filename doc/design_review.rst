@@ -123,3 +123,38 @@ The first cut was read cell by cell and run on cases chosen by the reviewer, and
      - minor
      - VT, GND, VFC and F straps and Rc's contacts drawn for the fast_hot currents against the SG13G2 Process Specification, section Maximum Current Densities.
      - current-density tables of both drawn cells in the datasheet
+
+Review of the drawn core and of the mean-cancellation plan
+----------------------------------------------------------
+
+The drawn tia and input_stage were read from their scripts, built, extracted with capacitance only and once with wire resistance, and run on cases chosen by the reviewer. The plan's new parts (the mean-cancellation mode, the photocurrent monitor, more drawn cells and the four-channel array) were then reviewed from the requirements, the plan, the as-built datasheet and the netlists alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - IN ran as 0.3 um of Metal1 for 81 um under the twelve Q1 bases, fed from one end, about 12 Ohm effective and more than the Q1s' own rb + re. A ladder of that strap added to the extracted tia raised the integrated noise at tt from 0.272 to 0.288 uA, and the capacitance-only extraction shows none of it.
+     - serious
+     - Q1 folded into two rows of six whose bases face one channel, with IN on 1 um of Metal2 fed at its centre and two Via1 onto every base.
+     - ``make strap-resistance`` (tia extracted with wire resistance, which Magic leaves blind to the npn13G2 terminals) and a hand ladder of the drawn straps in scratch runs, both in the datasheet: 0.4 % more noise at tt against 5.2 % for the old drawing
+   * - R16
+     - The follower sink's current entered the far end of the Metal3 strap that also returns the Q1 emitters, which spread the emitters by 5.8 mV at tt and 7.9 mV at fast_hot and took about 6 % off the loop gain.
+     - minor
+     - The sink returns to the GND pin on its own Metal3 strap, and each Q1 row's emitter strap on Metal3 and Metal4 is fed at its centre by two risers to the GND pin.
+     - the hand ladder above (emitter spread 0.40 mV at tt and 0.66 mV at fast_hot); ac bench at every corner
+   * - R17
+     - None of tia's 36 npn13G2 rings was contacted, and the nearest substrate tie was 62 um from the farthest transistor, so substrate bounce above the reference filter corner reached IN uncancelled (about 1.4 uA for 10 mV at 2.5 GHz). The extraction ties every substrate terminal to an ideal ground and the kit's latch-up rules count an uncontacted ring as a tie, so no check showed it.
+     - serious
+     - Every ring line carries Metal1 and a row of contacts to GND, in tia and in input_stage, which had the same fault (26 um).
+     - the largest distance from an emitter window to a substrate contact, stated in the datasheet's layout notes (2.9 um in tia, 3.1 um in input_stage); the kit's DRC in tia.toml and input_stage.toml
+   * - R18
+     - OUTP and OUTN of input_stage ran 1.4 um apart over 93 um with 8.2 fF between them, a quarter of each output's wiring and doubled for a differential signal, and the stage sat at 9.3 to 9.7 GHz at the slow corners.
+     - minor
+     - The collector straps of each row are 4 um apart (3.8 fF of coupling). A VT shield at the old pitch was tried and added more load to VT than it removed.
+     - the extracted coupling in the datasheet; comparator eye at every corner in receiver.toml; bandwidth in input_stage.toml
