@@ -1,16 +1,18 @@
-* receiver npn13g2 collector-emitter voltage over a short prbs7 run and a dc overload sweep
+* receiver npn13g2 collector-emitter voltage over a short prbs7 run, dc overload sweeps and a start-up with light
 .include netlist/receiver.spice
 
 .param tbit=200p tedge=25p ipk=10u
 .param soa_bits=40
 .include benches/prbs7_photo.inc
 .param tstop={(prbs_lead+soa_bits)*tbit}
+.csparam vdd={vdd}
 
 vvcc VCC GND {vdd}
 
-* photodiode
+* photodiode, with a dc light source beside the prbs one
 cpd PDA VPD 0.25p
 rpd PDA IN 20
+ilight VPD PDA dc 0
 
 .include benches/idle_pins.inc
 
@@ -26,15 +28,24 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 .control
 set filetype=binary
 
-* overload, the photocurrent source held at dc values out to 250 uA each way; each sweep
-* starts from zero and both run before the transient, because a sweep that started at
-* -250 uA, or after the transient, lost the operating point
-dc iphoto 0 250u 5u
+* overload, dc light from -250 uA to +1 mA. each sweep starts from zero and both run before
+* the transients, because a sweep that started at -250 uA, or after a transient, lost the
+* operating point. 2 uA steps, because 5 uA steps lost it at fast_cold where the tia
+* saturates near +360 uA
+dc ilight 0 1m 2u
 write soa_dc_pos.raw
-dc iphoto 0 -250u -5u
+dc ilight 0 -250u -5u
 write soa_dc_neg.raw
 
 run
 write soa.raw
+
+* start-up with 1 mA of dc light, vcc ramped from 0 in 1 us and the prbs source off
+alter vvcc dc = 0
+alter @vvcc[pwl] = [ 0 0 1e-6 $&vdd ]
+alter @iphoto[pwl] = [ 0 0 1 0 ]
+alter ilight dc = 1m
+tran 1n 2u uic
+write soa_startup.raw
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias VCC GND VT VCAS VTREF VBN IREFT IREFR
+.subckt bias VCC GND VT VCAS VCASR VTREF VBN IREFT IREFR ICL ICLR
 
 * ptat core, 25.6 uA from vt ln(8) over rcore
 xmpa NA NB VCC VCC sg13_hv_pmos w=10u l=2u
@@ -31,12 +31,24 @@ xmnref NREF NREF GND GND sg13_hv_nmos w=40u l=4u ng=20
 xmnreft IREFT NREF GND GND sg13_hv_nmos w=6u l=4u ng=3
 xmnrefr IREFR NREF GND GND sg13_hv_nmos w=10u l=4u ng=5
 
+* follower clamp references, three times the diode, 77 uA ptat
+* hv devices, because the clamp node sits up to 1.3 v
+xmncl ICL NREF GND GND sg13_hv_nmos w=120u l=4u ng=60
+xmnclr ICLR NREF GND GND sg13_hv_nmos w=120u l=4u ng=60
+
 * vcas, two vbe at 102.4 uA
 xmpcas VCAS NB VCC VCC sg13_hv_pmos w=40u l=2u ng=4
 xqcas1 VCAS VCAS CAS1 GND npn13G2 Nx=1
 xqcas2 CAS1 CAS1 GND GND npn13G2 Nx=1
 * keeps diode noise off the cascode bases
 xccas VCAS GND cap_cmim w=40u l=40u
+
+* vcasr, the replica's own copy, so that a signal tia driven into saturation by more
+* photocurrent than rf can carry pulls down only its own cascode bases
+xmpcasr VCASR NB VCC VCC sg13_hv_pmos w=40u l=2u ng=4
+xqcasr1 VCASR VCASR CASR1 GND npn13G2 Nx=1
+xqcasr2 CASR1 CASR1 GND GND npn13G2 Nx=1
+xccasr VCASR GND cap_cmim w=40u l=40u
 
 * vt reference, two vbe plus the ptat drop across rr (0.47 v at 27 c)
 xmpvt VTREF NB VCC VCC sg13_hv_pmos w=20u l=2u ng=2

@@ -10,7 +10,7 @@ xch VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR TOUT ROUT INR
 
 * bias and supply
-xbias VCC GND VT VCAS VTREF VBN IREFT IREFR bias
+xbias VCC GND VT VCAS VCASR VTREF VBN IREFT IREFR CLB CLBR bias
 xreg VCC GND VTREF VT VS VBN regulator
 
 * photodiode bias, corner near 5 mhz, so supply ripple above it cannot reach in through the
@@ -23,7 +23,7 @@ xcpd4 VPD GND cap_cmim w=70u l=70u
 
 * signal and replica tia
 xtia VT GND IN X F FB VCAS VBN VFC tia
-xtiar VT GND INR XR FR FBR VCAS VBN VFCR tia
+xtiar VT GND INR XR FR FBR VCASR VBN VFCR tia
 * photodiode dummy on vpd, keeps the replica loop equal to the signal loop
 xcdum INR VPD cap_cmim w=12.9u l=12.9u
 
@@ -32,6 +32,27 @@ xrfc VT VFC GND rppd w=4u l=2.7u
 xcfc VFC GND cap_cmim w=36u l=36u
 xrfcr VT VFCR GND rppd w=4u l=2.7u
 xcfcr VFCR GND cap_cmim w=36u l=36u
+
+* follower clamps
+* qc takes the sink current over from q3 once f falls about 1.45 v below the rail, so q3
+* stays inside the vce limit when the photocurrent is more than rf can carry. the drop
+* across rcl is ptat from the bias sink plus ctat from rcg, which cancels qc's own vbe
+* over temperature and puts the clamp near 1.45 v at every corner.
+* 4.1 kohm, so that qc's base current moves the clamp by 20 mv at most
+xrcl VFC CLB GND rppd w=1u l=15.8u
+* 17 kohm, a ctat current of about 64 uA
+xrcg CLB GND GND rppd w=1u l=65u
+* four instances carry the whole 2 mA sink current
+xqc1 VFC CLB F GND npn13G2 Nx=1
+xqc2 VFC CLB F GND npn13G2 Nx=1
+xqc3 VFC CLB F GND npn13G2 Nx=1
+xqc4 VFC CLB F GND npn13G2 Nx=1
+xrclr VFCR CLBR GND rppd w=1u l=15.8u
+xrcgr CLBR GND GND rppd w=1u l=65u
+xqcr1 VFCR CLBR FR GND npn13G2 Nx=1
+xqcr2 VFCR CLBR FR GND npn13G2 Nx=1
+xqcr3 VFCR CLBR FR GND npn13G2 Nx=1
+xqcr4 VFCR CLBR FR GND npn13G2 Nx=1
 
 * reference filter, corner near 100 MHz
 * kept near 100 ohm because input_stage draws its base current through it
@@ -58,6 +79,8 @@ cwinr INR GND 10f
 cwx X GND 10f
 cwxr XR GND 10f
 cwxf XF GND 10f
+cwf F GND 5f
+cwfr FR GND 5f
 cwl0p L0P GND 8f
 cwl0n L0N GND 8f
 cwl1p L1P GND 8f

@@ -174,7 +174,8 @@ def worst_vce(devices, vectors):
 
 
 RUNS = ((("soa.raw",), "vce_max_v", "the prbs run"),
-        (("soa_dc_pos.raw", "soa_dc_neg.raw"), "vce_overload_v", "the overload sweeps"))
+        (("soa_dc_pos.raw", "soa_dc_neg.raw"), "vce_overload_v", "the overload sweeps"),
+        (("soa_startup.raw",), "vce_transient_v", "the start-up with light"))
 
 
 def main():

@@ -60,16 +60,19 @@ def test_main_prints_the_figure(tmp_path, swapped):
     done = subprocess.run([sys.executable, "-m", "perlane.vce", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     figures = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
-    # one dc sweep reaches 4.5 V, 1.5 times the transient's supply, the other 3.0 V
-    assert [name for name, _ in figures] == ["vce_max_v", "vce_overload_v"]
+    # one dc sweep reaches 4.5 V, 1.5 times the transient's supply, the other 3.0 V, and the
+    # start-up ramp stops at 2.7 V
+    assert [name for name, _ in figures] == ["vce_max_v", "vce_overload_v", "vce_transient_v"]
     assert float(figures[0][1]) == pytest.approx(2.0, rel=1e-3)
     assert float(figures[1][1]) == pytest.approx(3.0, rel=1e-3)
+    assert float(figures[2][1]) == pytest.approx(1.8, rel=1e-3)
 
 
-def test_missing_sweep_exits_nonzero(tmp_path):
+@pytest.mark.parametrize("raw", ["soa_dc_neg.raw", "soa_startup.raw"])
+def test_missing_run_exits_nonzero(tmp_path, raw):
     write_deck(tmp_path, 3.0)
     simulate(tmp_path)
-    (tmp_path / "soa_dc_neg.raw").unlink()
+    (tmp_path / raw).unlink()
     done = subprocess.run([sys.executable, "-m", "perlane.vce", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert " = " not in done.stdout

@@ -16,5 +16,8 @@ dc vvcc 0 4.5 0.75
 write soa_dc_pos.raw
 dc vvcc 0 3.0 0.75
 write soa_dc_neg.raw
+alter @vvcc[pwl] = [ 0 0 1e-9 2.7 ]
+tran 10p 1n uic
+write soa_startup.raw
 .endc
 .end
