@@ -45,7 +45,7 @@ alter vvcc dc = 0
 alter @vvcc[pwl] = [ 0 0 1e-6 $&vdd ]
 alter @iphoto[pwl] = [ 0 0 1 0 ]
 alter ilight dc = 1m
-tran 1n 2u uic
+tran 10n 2u uic
 write soa_startup.raw
 .endc
 .end

@@ -32,7 +32,7 @@ xmnreft IREFT NREF GND GND sg13_hv_nmos w=6u l=4u ng=3
 xmnrefr IREFR NREF GND GND sg13_hv_nmos w=10u l=4u ng=5
 
 * follower clamp references, three times the diode, 77 uA ptat
-* hv devices, because the clamp node sits up to 1.3 v
+* hv devices, because the clamp node reaches 1.35 v
 xmncl ICL NREF GND GND sg13_hv_nmos w=120u l=4u ng=60
 xmnclr ICLR NREF GND GND sg13_hv_nmos w=120u l=4u ng=60
 
