@@ -102,6 +102,16 @@ Layout of input_stage
 - The tail's 19 um fingers put n+ more than 20 um from a substrate tie (rule LU.b). Four ptap1 ties now sit on each side of the tail.
 - The first drawing coupled 20 fF between OUTN and OUTP through 0.8 um collector straps 0.5 um apart, which cost about 30 MHz of bandwidth at tt. The straps became 0.6 um wide and 1.4 um apart, with each stub stopping at its own strap, and were later moved 4 um apart (see Redrawn tia and input_stage).
 
+Follower clamp
+--------------
+
+- A DC photocurrent sweep of the channel to +1 mA at tt, 3.6 V and 105 C took Q3 to 2.04 V (scratch run before the clamp). F falls by Rf I, VFC rises as the photocurrent takes the follower sink's current over from Q3, and beyond about 550 uA the loop opens, X falls until Q2 saturates, Q3 turns off and VFC rises to VT. The follower clamp from VFC to F now holds Q3 near 1.45 V.
+- The first clamp took its base from a diode-connected npn13G2 below VFC and 16 kOhm to GND. It held Q3 at 1.43 to 1.45 V at 105 C, but two base-emitter voltages that fall with temperature put it at 1.57 V at 27 C and 1.70 V at slow_cold with +1 mA of light. The base now sits below VFC by a drop that cancels the clamp's own Vbe drift.
+- A clamp referred to a PTAT drop alone (22 kOhm carrying a PTAT current) fell below Q3's Vce at +250 uA at -40 C. It took 96 to 100 % of the follower current at +250 uA at slow_cold and fast_cold, which opens the TIA loop inside the overload range, and its base current through 22 kOhm raised the level to 1.51 to 1.55 V at 105 C. The drop is now 4.1 kOhm carrying the PTAT current plus the current of 17 kOhm to GND.
+- With one VCAS for both TIAs, +1 mA of light pulled VCAS from 1.70 to about 1.1 V at slow_cold, and the replica's cascode reached 1.503 V of Vce at 3.6 V and -40 C. The replica now has its own cascode bias VCASR.
+- The overload sweep in 5 uA steps lost its operating point at fast_cold, 3.6 V and -40 C near +365 uA, where the TIA saturates ("timestep too small" at the bias core's npn13G2 and a self-heating NaN). The sweep to +1 mA runs in 2 uA steps.
+- The planted replica-dummy fault stopped applying after the VCASR change, because its context line named VCAS. The patch was updated.
+
 Redrawn tia and input_stage
 ---------------------------
 
