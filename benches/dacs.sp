@@ -35,10 +35,11 @@ rtrim2 B2 TRIM2 1k
 rtrim1 B1 TRIM1 1k
 rtrim0 B0 TRIM0 1k
 
+.include benches/mean_off.inc
 .include benches/cdr_load.inc
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR TOUT ROUT INR channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR TOUT ROUT INR IN MINT MINT channel
 
 .save i(vtest_in) i(vtrim_in) v(IN) v(INR)
 

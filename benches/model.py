@@ -44,10 +44,11 @@ vsig FB F dc 0 ac 0
 iinr GND INR dc 0 ac 0
 
 .include {root}/benches/idle_pins.inc
+.include {root}/benches/mean_off.inc
 .include {root}/benches/cdr_load.inc
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F FB FR FR IN INR INR channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F FB FR FR IN INR INR IN MINT MINT channel
 
 * one q1 instance at q1's base voltage, for its small-signal figures
 vqb QB GND dc 0.85

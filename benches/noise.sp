@@ -10,11 +10,12 @@ rpd PDA IN 20
 ipd VPD PDA dc 0 ac 1
 
 .include benches/idle_pins.inc
+.include benches/mean_off.inc
 
 .include benches/cdr_load.inc
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI receiver
 
 
 * the default sparse solver is kept because klu gives wrong .noise results

@@ -3,8 +3,9 @@
 
 * 1.1 ghz is above the reference filter corner, where the replica no longer cancels what
 * reaches in, and slides across the bits rather than locking to them
-.param tbit=200p tedge=25p ipk=10u
+.param tbit=200p tedge=25p ipk=10u imean=0
 vvcc VCC GND sin({vdd} 25m 1.1g)
 
+.include benches/mean_off.inc
 .include benches/prbs_run.inc
 .end

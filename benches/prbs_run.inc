@@ -1,5 +1,5 @@
-* prbs7 transient of the channel, shared by the prbs testbenches, which set tbit, tedge, ipk
-* and the vvcc source
+* prbs7 transient of the channel, shared by the prbs testbenches, which set tbit, tedge, ipk,
+* imean, the vvcc source and the MEAN pin
 .include benches/prbs7_photo.inc
 .param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
 .csparam tbit={tbit}
@@ -13,7 +13,7 @@ rpd PDA IN 20
 .include benches/idle_pins.inc
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI receiver
 
 .include benches/cdr_load.inc
 

@@ -54,6 +54,7 @@ class Session:
         self.probe = probe
         self.sources = {}
         self.ac_sources = {}
+        self.resistors = {}
         self.process = None
         self.vt = None
         self.start(SHUNTS[0])
@@ -73,6 +74,8 @@ class Session:
             self.command(f"alter {source} dc={value}")
         for source, value in self.ac_sources.items():
             self.command(f"alter {source} ac={value}")
+        for resistor, value in self.resistors.items():
+            self.command(f"alter {resistor} = {value}")
 
     def command(self, text):
         start = time.monotonic()
@@ -141,6 +144,10 @@ class Session:
     def alter(self, source, value):
         self.sources[source] = value
         self.command(f"alter {source} dc={value}")
+
+    def alter_resistor(self, resistor, value):
+        self.resistors[resistor] = value
+        self.command(f"alter {resistor} = {value}")
 
     def alter_ac(self, source, value):
         self.ac_sources[source] = value

@@ -1,7 +1,7 @@
 * receiver npn13g2 collector-emitter voltage over a short prbs7 run and a dc overload sweep
 .include netlist/receiver.spice
 
-.param tbit=200p tedge=25p ipk=10u
+.param tbit=200p tedge=25p ipk=10u imean=0
 .param soa_bits=40
 .include benches/prbs7_photo.inc
 .param tstop={(prbs_lead+soa_bits)*tbit}
@@ -13,9 +13,10 @@ cpd PDA VPD 0.25p
 rpd PDA IN 20
 
 .include benches/idle_pins.inc
+.include benches/mean_off.inc
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI receiver
 
 .include benches/cdr_load.inc
 

@@ -25,11 +25,12 @@ cpd PDA VPD 0.25p
 rpd PDA IN 20
 
 .include benches/idle_pins.inc
+.include benches/mean_off.inc
 
 .include benches/cdr_load.inc
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR IN INR INR channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VS F FB FR FBR IN INR INR IN MINT MINT channel
 
 .save v(F) v(FB) v(FR) v(FBR) v(VT) v(VS) v(xdut.x) v(IN) i(vsig) i(vrep) i(vreg)
 

@@ -9,7 +9,7 @@ cpd PDA VPD 0.25p
 rpd PDA IN 20
 ipd VPD PDA dc 0
 
-* pins follow the supply, test low and both dacs at code 32
+* pins follow the supply, test and mean low and both dacs at code 32
 rtest TEST GND 1k
 vtd5 TD5 GND pwl(0 0 1u {vdd})
 rtd5 TD5 TDAC5 1k
@@ -25,6 +25,8 @@ rtr3 TRIM3 GND 1k
 rtr2 TRIM2 GND 1k
 rtr1 TRIM1 GND 1k
 rtr0 TRIM0 GND 1k
+rmean MEAN GND 1k
+rrssi RSSI GND 60k
 
 * cdr input
 cload DOUTP DOUTN 150f
@@ -32,7 +34,7 @@ cloadp DOUTP GND 20f
 cloadn DOUTN GND 20f
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 receiver
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI receiver
 
 .save v(xdut.vt) v(xdut.xch.x)
 .options method=gear reltol=1e-4

@@ -28,7 +28,7 @@ vcc VCC GND {{vdd}}
 * photodiode, 0.25 pf with 20 ohm in series
 cpd PDA VPD 0.25p
 rpd PDA IN 20
-ipd VPD PDA dc 0
+ipd VPD PDA dc 0 ac 0
 
 * the test dac feeds the tia through an ammeter, for the full-scale read at wafer test
 vforce TOUT IN 0
@@ -36,16 +36,27 @@ vforce TOUT IN 0
 * pins through 1 kohm, codes set from one source each
 vtest TESTS GND 0
 rtest TESTS TEST 1k
+vmean MEANS GND 0
+rmean MEANS MEAN 1k
 {pins}
 
 .include {root}/benches/cdr_load.inc
 
+{mean_parts}
+
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR TOUT INR INR channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR TOUT INR INR MOUT MINT MGATE channel
 
 .save v(DOUTP) v(DOUTN) v(IN) v(VT) i(vforce)
 .end
 """
+
+
+# the sink on in and the integrator joined as in the receiver, RSSI into its board resistor
+MEAN_PARTS = """\
+vsink MOUT IN 0
+vlink MINT MGATE 0
+rrssi RSSI GND 60k"""
 
 
 def pin_sources(pin, code):
@@ -60,17 +71,20 @@ def pin_sources(pin, code):
 class Channel(Session):
     """The channel under a tester script, at the corner's temperature or at temp_c."""
 
-    def __init__(self, folder, name, temp_c=None):
+    def __init__(self, folder, name, temp_c=None, mean_parts=MEAN_PARTS):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         header, self.temp_c = corner_header(folder, name, temp_c)
-        deck = DECK.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"],
-                           root=ROOT, pins=pin_sources("TDAC", 32) + "\n" + pin_sources("TRIM", 32))
+        deck = DECK.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                           pins=pin_sources("TDAC", 32) + "\n" + pin_sources("TRIM", 32),
+                           mean_parts=mean_parts)
         super().__init__(folder, name, deck)
         self.solve("op")
 
-    def set_pins(self, test=None, tdac=None, trim=None):
+    def set_pins(self, test=None, tdac=None, trim=None, mean=None):
         if test is not None:
             self.alter("vtest", self.vdd if test else 0)
+        if mean is not None:
+            self.alter("vmean", self.vdd if mean else 0)
         for pin, code in (("tdac", tdac), ("trim", trim)):
             if code is not None:
                 for bit in range(6):

@@ -1,13 +1,13 @@
 .subckt receiver VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI
 xch VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VT F F FR FR IN INR INR channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR IN MINT MINT channel
 .ends receiver
 
-* the channel with its three feedback loops and both dac outputs open, for loop-gain
-* probes and dac current measurements
+* the channel with its four feedback loops and the dac and sink outputs open, for loop-gain
+* probes and current measurements
 .subckt channel VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VT VS F FB FR FBR TOUT ROUT INR
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VS F FB FR FBR TOUT ROUT INR MOUT MINT MGATE
 
 * bias and supply
 xbias VCC GND VT VCAS VTREF VBN IREFT IREFR bias
@@ -51,6 +51,9 @@ xbuf VT GND L2P L2N DOUTP DOUTN VBN output_buffer
 xtdac VCC GND TOUT TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0 IREFT current_dac
 xrdac VCC GND ROUT VCC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFR current_dac
 
+* mean cancellation, senses the last limiter so that every comparator offset lies inside the loop
+xmean VCC GND L2P L2N DOUTP DOUTN MEAN MOUT INR MINT MGATE RSSI VBN VCAS mean_loop
+
 * wire load estimates between blocks; the straps inside tia and input_stage come from
 * their extracted layouts, so x and xr carry only the route between the cells
 cwin IN GND 10f
@@ -62,8 +65,12 @@ cwl0p L0P GND 8f
 cwl0n L0N GND 8f
 cwl1p L1P GND 8f
 cwl1n L1N GND 8f
-cwl2p L2P GND 10f
-cwl2n L2N GND 10f
+cwl2p L2P GND 15f
+cwl2n L2N GND 15f
+cwmout MOUT GND 2f
+cwmint MINT GND 10f
+cwmgate MGATE GND 5f
+cwrssi RSSI GND 10f
 cwdp DOUTP GND 5f
 cwdn DOUTN GND 5f
 .ends channel

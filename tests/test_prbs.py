@@ -38,9 +38,16 @@ def test_source_steps_at_each_change_only():
     sent = prbs.pattern(lead=0, bits=8, trail=0)
     changes = sum(a != b for a, b in zip(sent, sent[1:]))
     assert len(lines) == changes + 4
-    first = "{ipk}" if sent[0] else "{-ipk}"
-    assert lines[1] == "+ 0 0"
+    first = "{imean+ipk}" if sent[0] else "{imean-ipk}"
+    assert lines[1] == "+ 0 {imean}"
     assert lines[2] == f"+ {{tedge}} {first}"
+
+
+def test_levels_sit_about_the_mean():
+    lines = prbs.pwl_source("iphoto", "VPD", "PDA", lead=0, bits=20, trail=0)
+    body = " ".join(lines[1:])
+    assert "{imean+ipk}" in body and "{imean-ipk}" in body
+    assert "{ipk}" not in body and "{-ipk}" not in body
 
 
 def test_committed_include_is_current():
