@@ -103,14 +103,15 @@ def column(columns, name):
     return columns[name]
 
 
-def measure(folder):
+def measure(folder, channel="xdut.xch."):
+    """Figures of a run whose channel instance is named by channel, the receiver's by default."""
     folder = Path(folder)
     columns = read_wave(folder / "prbs_wave.txt")
     tbit, lead, bits = read_info(folder / "prbs_info.txt")
     sent = pattern(lead, bits)[: lead + bits]
     time = columns["time"]
 
-    comparator = column(columns, "v(xdut.xch.l2p)") - column(columns, "v(xdut.xch.l2n)")
+    comparator = column(columns, f"v({channel}l2p)") - column(columns, f"v({channel}l2n)")
     output = column(columns, "v(doutp)") - column(columns, "v(doutn)")
     errors, eye, _ = decide(time, comparator, sent, tbit, lead)
     dout_errors, _, _ = decide(time, output, sent, tbit, lead)

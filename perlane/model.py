@@ -176,6 +176,49 @@ def sensitivity(sigma, offset=0.0, closure=1.0, target=TARGET_BER):
                            0.0, upper, xtol=1e-9 * upper, rtol=1e-12)
 
 
+def pattern_coefficients(frequency, response, bits, tbit, tedge, amplitude):
+    """Fourier coefficients, at the harmonics m/T, of a periodic NRZ photocurrent through a response.
+
+    The photocurrent swings between -amplitude and +amplitude with linear edges of tedge centred on
+    the bit boundaries, so its mean is left out. frequency must hold the harmonics m/T (m = 1, 2, ...)
+    of the pattern period T = len(bits) tbit."""
+    bits = np.asarray(bits, dtype=bool)
+    count = bits.size
+    period = count * tbit
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    harmonics = np.arange(1, frequency.size + 1)
+    if frequency.size == 0 or response.shape != frequency.shape:
+        raise ModelError("the response needs one value at each harmonic")
+    if not np.allclose(frequency, harmonics / period, rtol=1e-6):
+        raise ModelError("the response is not sampled at the harmonics of the pattern period")
+    if bits.all() or not bits.any():
+        raise ModelError("the pattern needs both levels")
+    if not np.all(np.isfinite(response)):
+        raise ModelError("the response holds a value that is not finite")
+
+    levels = np.where(bits, amplitude, -amplitude)
+    spectrum = np.fft.fft(levels)[harmonics % count]
+    shape = tbit * np.sinc(frequency * tbit) * np.sinc(frequency * tedge) * np.exp(-1j * np.pi * frequency * tbit)
+    return spectrum / period * shape * response
+
+
+def periodic_wave(frequency, response, bits, tbit, tedge, amplitude, points_per_bit=100):
+    """One period of a periodic NRZ photocurrent through a linear response, sampled evenly.
+
+    Takes the same arguments as pattern_coefficients, and returns the samples from the start of the
+    first bit, without the mean of the pattern."""
+    coefficients = pattern_coefficients(frequency, response, bits, tbit, tedge, amplitude)
+    frequency = np.asarray(frequency, dtype=float)
+    count = len(bits) * points_per_bit
+    times = np.arange(count) * tbit / points_per_bit
+    wave = np.zeros(count)
+    for start in range(0, frequency.size, 64):
+        phases = np.exp(2j * np.pi * np.outer(times, frequency[start:start + 64]))
+        wave += 2 * np.real(phases @ coefficients[start:start + 64])
+    return wave
+
+
 def prbs7_eye(frequency, response, bits, tbit, tedge, amplitude):
     """Vertical eye of a periodic NRZ pattern through a linear response.
 
@@ -185,19 +228,8 @@ def prbs7_eye(frequency, response, bits, tbit, tedge, amplitude):
     moves both levels alike and is left out."""
     bits = np.asarray(bits, dtype=bool)
     count = bits.size
-    period = count * tbit
     frequency = np.asarray(frequency, dtype=float)
-    harmonics = np.arange(1, frequency.size + 1)
-    if not np.allclose(frequency, harmonics / period, rtol=1e-6):
-        raise ModelError("the response is not sampled at the harmonics of the pattern period")
-    if bits.all() or not bits.any():
-        raise ModelError("the pattern needs both levels")
-
-    # fourier coefficients of the photocurrent
-    levels = np.where(bits, amplitude, -amplitude)
-    spectrum = np.fft.fft(levels)[harmonics % count]
-    shape = tbit * np.sinc(frequency * tbit) * np.sinc(frequency * tedge) * np.exp(-1j * np.pi * frequency * tbit)
-    coefficients = spectrum / period * shape * np.asarray(response)
+    coefficients = pattern_coefficients(frequency, response, bits, tbit, tedge, amplitude)
 
     steps = 50
     offsets = np.arange(steps) * tbit / steps

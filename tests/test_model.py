@@ -201,6 +201,47 @@ def test_response_off_the_harmonics_is_refused():
         model.prbs7_eye(frequency, np.ones(frequency.size), prbs7(PERIOD), 200e-12, 25e-12, 10e-6)
 
 
+# one period of the waveform, for the mean-cancellation threshold
+
+def balanced_harmonics():
+    return np.arange(1, 1025) / (128 * 200e-12)
+
+
+def test_periodic_wave_of_a_flat_response_holds_both_levels_at_the_bit_centres():
+    bits = prbs7(PERIOD) + [0]
+    wave = model.periodic_wave(balanced_harmonics(), np.ones(1024), bits, 200e-12, 25e-12, 10e-6)
+    centres = wave[50::100]
+    assert wave.size == 128 * 100
+    assert np.allclose(centres[np.array(bits, dtype=bool)], 10e-6, rtol=0.01)
+    assert np.allclose(centres[~np.array(bits, dtype=bool)], -10e-6, rtol=0.01)
+    assert abs(wave.mean()) < 1e-9
+
+
+def test_periodic_wave_follows_gain_and_sign():
+    bits = prbs7(PERIOD) + [0]
+    flat = model.periodic_wave(balanced_harmonics(), np.ones(1024), bits, 200e-12, 25e-12, 10e-6)
+    double = model.periodic_wave(balanced_harmonics(), 2 * np.ones(1024), bits, 200e-12, 25e-12, 10e-6)
+    inverted = model.periodic_wave(balanced_harmonics(), -np.ones(1024), bits, 200e-12, 25e-12, 10e-6)
+    assert np.allclose(double, 2 * flat)
+    assert np.allclose(inverted, -flat)
+
+
+def test_periodic_wave_of_a_delay_is_shifted():
+    bits = prbs7(PERIOD) + [0]
+    frequency = balanced_harmonics()
+    flat = model.periodic_wave(frequency, np.ones(1024), bits, 200e-12, 25e-12, 10e-6)
+    delayed = model.periodic_wave(frequency, np.exp(-2j * np.pi * frequency * 300e-12), bits, 200e-12, 25e-12,
+                                  10e-6)
+    assert np.allclose(delayed, np.roll(flat, 150), atol=2e-7)
+
+
+@pytest.mark.parametrize("scale, size", [(1.01, 1024), (1.0, 1000)])
+def test_periodic_wave_refuses_a_response_off_the_harmonics(scale, size):
+    frequency = balanced_harmonics()[:size] * scale
+    with pytest.raises(model.ModelError):
+        model.periodic_wave(frequency, np.ones(1024), prbs7(PERIOD) + [0], 200e-12, 25e-12, 10e-6)
+
+
 # parameters
 
 def test_missing_parameter_fails():

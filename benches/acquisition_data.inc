@@ -1,0 +1,37 @@
+* acquisition of the mean-cancellation loop with prbs7 data from dark, shared by the data
+* acquisition testbenches, which set ipk, imean, ton and tstop
+.param tbit=200p tedge=25p
+.csparam tbit={tbit}
+.csparam ton={ton}
+
+vcc VCC GND {vdd}
+
+* photodiode, dark until ton, then unipolar prbs7 about imean
+cpd PDA VPD 0.25p
+rpd PDA IN 20
+.include benches/prbs7_period.inc
+venvelope ENVELOPE GND pwl(0 0 {ton} 0 {ton+tedge} 1)
+bphoto VPD PDA i = v(ENVELOPE)*({imean} + {ipk}*v(PRBS))
+vsink MOUT IN 0
+
+.include benches/idle_pins.inc
+.include benches/mean_on.inc
+.include benches/cdr_load.inc
+
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
+
+* a step of at most 40 ps, five a bit, still decides every bit over microseconds; only the
+* sink current and the decision nodes are kept
+.save i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn)
+.options method=gear reltol=1e-3 rshunt=1e10
+.control
+tran 40p $&tstop 0 40p
+set wr_singlescale
+set wr_vecnames
+wrdata acquisition_data.txt i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn)
+echo "tbit $&tbit" > acquisition_info.txt
+echo "ton $&ton" >> acquisition_info.txt
+echo "mean $&imean" >> acquisition_info.txt
+echo "amplitude $&ipk" >> acquisition_info.txt
+.endc

@@ -1,0 +1,43 @@
+* receiver channel in mean-cancellation mode, unipolar prbs7 from 0 to 500 uA at 5 gb/s, with the vce scan
+.include netlist/receiver.spice
+* the light starts at its mean, so that the operating point settles the loop there
+.param tbit=200p tedge=25p ipk=250u imean=250u
+.include benches/prbs7_photo.inc
+.param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
+.csparam tbit={tbit}
+.csparam imean={imean}
+vvcc VCC GND {vdd}
+
+* photodiode
+cpd PDA VPD 0.25p
+rpd PDA IN 20
+
+* takes back the light beyond the sink current plus 5 uA, which keeps the tia out of overload
+* while the operating point is searched; the run checks that it carries nothing afterwards
+bhelp PDA VPD i = max(0, {imean} - max(-i(vsink), 0) - 5u)
+vsink MOUT IN 0
+
+.include benches/idle_pins.inc
+.include benches/mean_on.inc
+.include benches/cdr_load.inc
+
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
+
+* every node is kept for the vce scan, at 4 ps, which still resolves the edges
+.options method=gear reltol=1e-4 interp
+.tran 4p {tstop} 0 2p
+.control
+set filetype=binary
+run
+let helper_ua = vecmax(imean - 5u + i(vsink))*1e6
+set wr_singlescale
+set wr_vecnames
+wrdata prbs_wave.txt v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc)
+echo "tbit $&tbit" > prbs_info.txt
+echo "lead $&prbs_lead" >> prbs_info.txt
+echo "bits $&prbs_bits" >> prbs_info.txt
+echo "helper $&helper_ua" > helper.txt
+write overload.raw
+.endc
+.end
