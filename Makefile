@@ -1,8 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := ac noise prbs prbs_ripple prbs_overload soa dacs testmode trim model stability startup
+BENCHES := ac noise prbs prbs_ripple prbs_overload soa dacs testmode trim model stability startup \
+  prbs_mean prbs_mean_overload noise_mean acquisition_step mean_stability mean
 
-.PHONY: all setup plot-setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr ber trim-temperature clean
+.PHONY: all setup plot-setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr ber trim-temperature \
+  acquisition rssi clean
 
 all: build
 
@@ -10,6 +12,8 @@ build: validate
 	mkdir -p build/generated
 	python3 -m perlane.prbs build/generated/prbs7_photo.inc
 	cmp build/generated/prbs7_photo.inc benches/prbs7_photo.inc
+	python3 -m perlane.prbs --period build/generated/prbs7_period.inc
+	cmp build/generated/prbs7_period.inc benches/prbs7_period.inc
 
 setup:
 	python3 -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
@@ -64,6 +68,14 @@ ber: plot-setup layout
 
 trim-temperature: setup layout
 	signoff sim records/receiver.toml trim_temperature --corner tt --samples 30 -j 3
+
+acquisition: plot-setup layout
+	signoff sim records/receiver.toml acquisition_data_20 acquisition_data_500 --corner tt -j 2
+	PYTHONPATH=. python3 doc/plots.py acquisition
+
+rssi: plot-setup layout
+	signoff sim signoff/receiver.toml mean --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2
+	PYTHONPATH=. python3 doc/plots.py rssi
 
 clean:
 	rm -rf build

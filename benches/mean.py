@@ -55,10 +55,12 @@ def trim_code(folder, temp_c):
     return trim, None
 
 
-def rssi(channel):
+def rssi(channel, folder):
     channel.solve("dc ipd {} {} {}".format(*RSSI_SWEEP))
     table = channel.table("i(vrssi)", "i(vsink)")
     light, output, sink = table[:, 0], table[:, 1], -table[:, 2]
+    np.savetxt(Path(folder) / "rssi.txt", np.column_stack([light, output, sink]), header="light rssi sink",
+               comments="")
     fraction, worst_light, worst_error = meanloop.rssi_error(light, output)
     print(f"RSSI from {light[0] * 1e6:g} to {light[-1] * 1e6:g} uA of light: worst at {worst_light * 1e6:.4g} uA, "
           f"{worst_error * 1e6:+.5f} uA, {fraction:.4f} of the allowed error; sink at the ends "
@@ -128,7 +130,7 @@ def main():
         if channel is None:
             channel = Channel(folder, "mean", None, MEAN_PARTS)
         channel.set_pins(trim=trim, mean=True)
-        fraction = rssi(channel)
+        fraction = rssi(channel, folder)
         open_loop(channel)
         error, plain_error = threshold(channel)
     except (SimulationError, meanloop.DataError, model.ModelError) as error:

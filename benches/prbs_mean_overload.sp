@@ -13,9 +13,13 @@ cpd PDA VPD 0.25p
 rpd PDA IN 20
 
 * takes back the light beyond the sink current plus 5 uA, which keeps the tia out of overload
-* while the operating point is searched; the run checks that it carries nothing afterwards
-bhelp PDA VPD i = max(0, {imean} - max(-i(vsink), 0) - 5u)
+* while the operating point is searched; it follows the sink through a 1 us low pass, so the
+* data does not reach it, and the run checks that it carries nothing afterwards
 vsink MOUT IN 0
+bsense SINKR GND v = max(-i(vsink), 0)*1e6
+rsense SINKR SINKF 1k
+csense SINKF GND 1n
+bhelp PDA VPD i = max(0, {imean} - v(SINKF)*1e-6 - 5u)
 
 .include benches/idle_pins.inc
 .include benches/mean_on.inc
@@ -30,7 +34,7 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 .control
 set filetype=binary
 run
-let helper_ua = vecmax(imean - 5u + i(vsink))*1e6
+let helper_ua = vecmax(imean*1e6 - 5 - v(sinkf))
 set wr_singlescale
 set wr_vecnames
 wrdata prbs_wave.txt v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc)

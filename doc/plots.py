@@ -1,5 +1,6 @@
-"""Datasheet plots from the tt runs of the ac, noise, prbs and dacs testbenches (make plots), and the
-records at every corner: supply rejection (make psrr) and BER (make ber)."""
+"""Datasheet plots from the tt runs of the ac, noise, prbs and dacs testbenches (make plots), the
+records at every corner: supply rejection (make psrr) and BER (make ber), the RSSI transfer at every
+corner (make rssi) and the acquisition with data at tt (make acquisition)."""
 
 import sys
 from pathlib import Path
@@ -10,8 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from perlane import model
-from perlane.eye import read_info, read_wave
+from perlane import meanloop, model
+from perlane.eye import decide, read_info, read_wave
+from perlane.prbs import PERIOD, prbs7
 
 RUNS = Path("build/signoff")
 FIGURES = Path("doc/figures")
@@ -143,6 +145,85 @@ def ber():
         print(f"{corner:<10} {sigma:10.4f}  {closure:11.4f}  {sensitive:31.3f}  {centred:27.3f}")
 
 
+def rssi():
+    figure, (transfer, error) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        data = read_columns(run_folder("mean", corner) / "rssi.txt")
+        light = data["light"] * 1e6
+        transfer.plot(light, data["rssi"] * 1e6, label=corner)
+        error.plot(light, (data["rssi"] - data["light"] / meanloop.RSSI_RATIO) * 1e6, label=corner)
+    light = np.linspace(5, 250, 50)
+    allowed = meanloop.RSSI_RELATIVE * light / meanloop.RSSI_RATIO + meanloop.RSSI_ABSOLUTE * 1e6
+    error.plot(light, allowed, "k--", linewidth=0.8, label="limit")
+    error.plot(light, -allowed, "k--", linewidth=0.8)
+    transfer.set_xlabel("mean photocurrent (uA)")
+    transfer.set_ylabel("RSSI current (uA)")
+    error.set_xlabel("mean photocurrent (uA)")
+    error.set_ylabel("RSSI minus photocurrent / 10 (uA)")
+    for axis in (transfer, error):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "rssi.png", dpi=100)
+
+
+def read_acquisition_info(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    return values
+
+
+def acquisition_windows(columns, info):
+    """Vertical eye and errors at DOUTP - DOUTN over each PRBS7 period after the light turns on.
+
+    The source's time zero is the centre of its first bit, so the times are moved by half a bit
+    to put the bit boundaries at whole multiples of tbit."""
+    tbit = info["tbit"]
+    time = columns["time"] + tbit / 2
+    output = columns["v(doutp)"] - columns["v(doutn)"]
+    period = prbs7(PERIOD)
+    first = int(np.ceil((info["ton"] + tbit / 2) / tbit)) + 1
+    rows = []
+    start = first
+    while (start + PERIOD + 4) * tbit < time[-1]:
+        sent = [period[k % PERIOD] for k in range(start + PERIOD)]
+        errors, eye, _ = decide(time, output, sent, tbit, start)
+        rows.append(((start + PERIOD / 2) * tbit, eye, errors))
+        start += PERIOD
+    return np.array(rows)
+
+
+def acquisition():
+    figure, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex="col")
+    for column, bench in enumerate(("acquisition_data_20", "acquisition_data_500")):
+        folder = run_folder(bench, "tt", "records")
+        columns = read_wave(folder / "acquisition_data.txt")
+        info = read_acquisition_info(folder / "acquisition_info.txt")
+        time = columns["time"] * 1e6
+        sink, top = axes[0, column], axes[1, column]
+        sink.plot(time, -columns["i(vsink)"] * 1e6, linewidth=0.6)
+        sink.axhline(info["mean"] * 1e6, color="grey", linewidth=0.8)
+        sink.set_title(f"PRBS7 at {2 * info['amplitude'] * 1e6:g} uA peak to peak from dark", fontsize=9)
+        sink.set_ylabel("sink current (uA)")
+        windows = acquisition_windows(columns, info)
+        top.plot(windows[:, 0] * 1e6, windows[:, 1] * 1e3, ".-", markersize=2, linewidth=0.6, label="vertical eye")
+        wrong = windows[:, 2] > 0
+        top.plot(windows[wrong, 0] * 1e6, np.zeros(wrong.sum()), "rx", markersize=3, label="period with errors")
+        top.set_xlabel("time (us)")
+        top.set_ylabel("DOUTP - DOUTN eye (mV)")
+        top.legend(fontsize=7)
+        for axis in (sink, top):
+            axis.grid(True, alpha=0.3)
+        last = f"{windows[wrong, 0].max() * 1e6:.2f} us" if wrong.any() else "none"
+        print(f"{bench}: {len(windows)} periods judged, {wrong.sum()} with errors, the last error in the period "
+              f"centred at {last}, final eye {windows[-1, 1] * 1e3:.1f} mV, final sink "
+              f"{-columns['i(vsink)'][-1] * 1e6:.3f} uA")
+    figure.tight_layout()
+    figure.savefig(FIGURES / "acquisition.png", dpi=100)
+
+
 def main(argv):
     FIGURES.mkdir(parents=True, exist_ok=True)
     if argv == ["psrr"]:
@@ -151,8 +232,14 @@ def main(argv):
     if argv == ["ber"]:
         ber()
         return 0
+    if argv == ["rssi"]:
+        rssi()
+        return 0
+    if argv == ["acquisition"]:
+        acquisition()
+        return 0
     if argv:
-        raise SystemExit(f"plots: unknown argument {' '.join(argv)}; give none, psrr or ber")
+        raise SystemExit(f"plots: unknown argument {' '.join(argv)}; give none, psrr, ber, rssi or acquisition")
     transimpedance()
     noise_density()
     eye()
