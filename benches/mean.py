@@ -93,6 +93,7 @@ def threshold(channel):
     channel.solve("dc ipd {} {} {}".format(*STATIC_SWEEP))
     table = channel.table("i(vint)", "v(DOUTP)-v(DOUTN)", "v(xdut.xf)-v(xdut.x)")
     current, output, decision, tia = table.T
+    np.savetxt(Path(channel.folder) / "static.txt", table, header="light integrator decision tia", comments="")
     transimpedance = np.polyfit(current, tia, 1)[0]
     if transimpedance <= 0:
         raise SimulationError(f"XF - X falls with the photocurrent ({transimpedance:.4g} Ohm)")
