@@ -1,4 +1,5 @@
-* receiver npn13g2 collector-emitter voltage over a short prbs7 run, dc overload sweeps and a start-up with light
+* receiver npn13g2 collector-emitter voltage over a short prbs7 run, dc overload sweeps in both modes,
+* a start-up with light and a mean-mode acquisition and turn-off under light
 .include netlist/receiver.spice
 
 .param tbit=200p tedge=25p ipk=10u imean=0
@@ -38,6 +39,14 @@ write soa_dc_pos.raw
 dc ilight 0 -250u -5u
 write soa_dc_neg.raw
 
+* the same sweeps with MEAN high, the sink taking what it can of the light
+alter vmeanpin dc = $&vdd
+dc ilight 0 1m 2u
+write soa_dc_mean_pos.raw
+dc ilight 0 -250u -5u
+write soa_dc_mean_neg.raw
+alter vmeanpin dc = 0
+
 run
 write soa.raw
 
@@ -48,5 +57,16 @@ alter @iphoto[pwl] = [ 0 0 1 0 ]
 alter ilight dc = 1m
 tran 10n 2u uic
 write soa_startup.raw
+
+* mean mode under 500 uA of light, more than the sink can take: the light ramps up in 1 us with
+* MEAN low, MEAN rises at 2 us and falls at 7 us, so the run passes through an acquisition, the
+* settled loop and the sink turning off
+alter @vvcc[pwl] = [ 0 $&vdd 1 $&vdd ]
+alter ilight dc = 0
+alter @ilight[pwl] = [ 0 0 1e-6 500e-6 ]
+alter vmeanpin dc = 0
+alter @vmeanpin[pwl] = [ 0 0 2e-6 0 2.01e-6 $&vdd 7e-6 $&vdd 7.01e-6 0 ]
+tran 10n 9u
+write soa_mean.raw
 .endc
 .end

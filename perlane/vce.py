@@ -174,8 +174,10 @@ def worst_vce(devices, vectors):
 
 
 RUNS = ((("soa.raw",), "vce_max_v", "the prbs run"),
-        (("soa_dc_pos.raw", "soa_dc_neg.raw"), "vce_overload_v", "the overload sweeps"),
-        (("soa_startup.raw",), "vce_transient_v", "the start-up with light"))
+        (("soa_dc_pos.raw", "soa_dc_neg.raw", "soa_dc_mean_pos.raw", "soa_dc_mean_neg.raw"),
+         "vce_overload_v", "the overload sweeps in both modes"),
+        (("soa_startup.raw", "soa_mean.raw"), "vce_transient_v",
+         "the start-up with light and the mean-mode run under light"))
 
 
 def main():

@@ -54,21 +54,22 @@ def test_main_prints_the_figure(tmp_path, swapped):
     write_deck(tmp_path, 3.0)
     if swapped:
         deck = tmp_path / "run.sp"
-        text = deck.read_text().replace("dc vvcc 0 4.5", "dc vvcc 0 @@").replace("dc vvcc 0 3.0", "dc vvcc 0 4.5")
-        deck.write_text(text.replace("dc vvcc 0 @@", "dc vvcc 0 3.0"))
+        text = deck.read_text().replace("dc vvcc 0 4.5", "dc vvcc 0 @@").replace("dc vvcc 0 5.25", "dc vvcc 0 4.5")
+        deck.write_text(text.replace("dc vvcc 0 @@", "dc vvcc 0 5.25"))
     simulate(tmp_path)
     done = subprocess.run([sys.executable, "-m", "perlane.vce", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     figures = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
-    # one dc sweep reaches 4.5 V, 1.5 times the transient's supply, the other 3.0 V, and the
-    # start-up ramp stops at 2.7 V
+    # the largest dc sweep reaches 5.25 V, in the first or the third of the four raws, and the
+    # second of the two ramps stops at 3.3 V
     assert [name for name, _ in figures] == ["vce_max_v", "vce_overload_v", "vce_transient_v"]
     assert float(figures[0][1]) == pytest.approx(2.0, rel=1e-3)
-    assert float(figures[1][1]) == pytest.approx(3.0, rel=1e-3)
-    assert float(figures[2][1]) == pytest.approx(1.8, rel=1e-3)
+    assert float(figures[1][1]) == pytest.approx(3.5, rel=1e-3)
+    assert float(figures[2][1]) == pytest.approx(2.2, rel=1e-3)
 
 
-@pytest.mark.parametrize("raw", ["soa_dc_neg.raw", "soa_startup.raw"])
+@pytest.mark.parametrize("raw", ["soa_dc_neg.raw", "soa_dc_mean_pos.raw", "soa_dc_mean_neg.raw",
+                                 "soa_startup.raw", "soa_mean.raw"])
 def test_missing_run_exits_nonzero(tmp_path, raw):
     write_deck(tmp_path, 3.0)
     simulate(tmp_path)

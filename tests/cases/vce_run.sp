@@ -16,8 +16,15 @@ dc vvcc 0 4.5 0.75
 write soa_dc_pos.raw
 dc vvcc 0 3.0 0.75
 write soa_dc_neg.raw
+dc vvcc 0 5.25 0.75
+write soa_dc_mean_pos.raw
+dc vvcc 0 1.5 0.75
+write soa_dc_mean_neg.raw
 alter @vvcc[pwl] = [ 0 0 1e-9 2.7 ]
 tran 10p 1n uic
 write soa_startup.raw
+alter @vvcc[pwl] = [ 0 0 1e-9 3.3 ]
+tran 10p 1n uic
+write soa_mean.raw
 .endc
 .end
