@@ -7,8 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-# shunt from every node to ground for each attempt at a solution, the later ones in a new session
-SHUNTS = ("1e12", "1e12", "1e10")
+# shunt from every node to ground for each attempt at a solution, the later ones in a new session,
+# and for the last ones a slow ramp of the supplies (tstep, tstop, ramp time) in place of gmin and
+# source stepping
+ATTEMPTS = (("1e12", None), ("1e12", None), ("1e10", None), ("1e10", "50n 50u 40u"),
+            ("1e10", "100n 20u 15u"), ("1e10", "10n 200u 150u"))
+SHUNTS = tuple(shunt for shunt, _ in ATTEMPTS)
 VT_RANGE = (1.9, 2.3)
 VT_TOLERANCE = 0.01
 MARKER = "@@done@@"
@@ -42,8 +46,10 @@ class Session:
     find the bias point depends on what the session solved before. Some mismatch samples lost the
     bias core's self-heating node there, and one fast_cold sweep settled in a false state with VT
     near 2.9 V. A new session with the same sources solved both, so a failed or false solution is
-    tried again there. The shunt of 1 TOhm (10 GOhm at the last attempt) from every node leaks at
-    most a fraction of a nanoamp."""
+    tried again there. The shunt of 1 TOhm (10 GOhm at the later attempts) from every node leaks at
+    most a fraction of a nanoamp. One mismatch sample with the test DAC at codes 41 and 63 failed
+    every stepping method and solved only with the supplies ramped slowly, at a ramp time that
+    differed between the codes, which the last attempts try in turn."""
 
     def __init__(self, folder, name, deck, probe="v(VT)"):
         self.folder = Path(folder)
@@ -59,7 +65,7 @@ class Session:
         self.vt = None
         self.start(SHUNTS[0])
 
-    def start(self, shunt):
+    def start(self, shunt, ramp=None):
         """A new ngspice session on the same deck, with the sources as they were last set."""
         self.stop()
         self.log.write(f"# new session, rshunt={shunt}\n")
@@ -70,6 +76,8 @@ class Session:
         self.command("set wr_singlescale")
         self.command("option reltol=1e-4")
         self.command(f"option rshunt={shunt}")
+        if ramp:
+            self.command(f"optran 1 0 0 {ramp}")
         for source, value in self.sources.items():
             self.command(f"alter {source} dc={value}")
         for source, value in self.ac_sources.items():
@@ -107,9 +115,9 @@ class Session:
     def solve(self, analysis):
         """Run an op or dc analysis, in a new session if an attempt fails or lands in a false state."""
         failures = []
-        for attempt, shunt in enumerate(SHUNTS):
+        for attempt, (shunt, ramp) in enumerate(ATTEMPTS):
             if attempt:
-                self.start(shunt)
+                self.start(shunt, ramp)
             try:
                 self.command(analysis)
             except SimulationError as error:
