@@ -23,6 +23,8 @@ DATA_MEAN = 10e-6
 RSSI_SWEEP = (5e-6, 250e-6, 5e-6)
 STATIC_SWEEP = (-20e-6, 40e-6, 0.2e-6)
 HARMONICS = 512
+HOLD_SPAN = 0.03
+HOLD_STEP = 2e-4
 OPEN = 1e15
 CLOSED = 1e-3
 
@@ -78,9 +80,17 @@ def open_loop(channel):
     channel.alter_resistor("rlink", OPEN)
     channel.alter_resistor("rgate", CLOSED)
     channel.alter_resistor("rint", CLOSED)
+
+    # the held voltage where the integrator current is zero, found again with the loop open,
+    # because an operating point that needed a recovery session may differ slightly
+    low, high, step = gate - HOLD_SPAN, gate + HOLD_SPAN, HOLD_STEP
+    channel.solve(f"dc vhold {low} {high} {step}")
+    table = channel.table("i(vint)")
+    held = meanloop.crossing(table[:, 0], table[:, 1], "the integrator current")
+    channel.alter("vhold", held)
     channel.solve("op")
-    print(f"loop settled with the sink at {sink * 1e6:.4f} uA and its gate at {gate:.5f} V; held there, "
-          f"the integrator takes {channel.value('i(vint)') * 1e9:.3f} nA")
+    print(f"loop settled with the sink at {sink * 1e6:.4f} uA and its gate at {gate:.5f} V; held at "
+          f"{held:.5f} V, the integrator takes {channel.value('i(vint)') * 1e9:.3f} nA")
 
 
 def threshold(channel):
