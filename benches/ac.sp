@@ -8,6 +8,7 @@ transimpedance and bandwidth of the channel, x minus xf over the photocurrent
 .include netlist/limiter_stage.spice
 .include netlist/output_buffer.spice
 .include netlist/current_dac.spice
+.include netlist/mean_loop.spice
 .include netlist/receiver.spice
 
 vcc VCC GND {vdd}
