@@ -28,9 +28,10 @@ bhelp PDA VPD i = max(0, {imean} - v(SINKF)*1e-6 - 5u)
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
 
-* every node is kept for the vce scan, at 4 ps, which still resolves the edges
+* every node is kept for the vce scan; steps of at most 5 ps, as in the other prbs testbenches,
+* resolve the 25 ps edges
 .options method=gear reltol=1e-4 interp
-.tran 4p {tstop} 0 2p
+.tran 4p {tstop} 0 5p
 .control
 set filetype=binary
 run

@@ -7,12 +7,21 @@ from pathlib import Path
 
 import numpy as np
 
-# shunt from every node to ground for each attempt at a solution, the later ones in a new session,
-# and for the last ones a slow ramp of the supplies (tstep, tstop, ramp time) in place of gmin and
-# source stepping
-ATTEMPTS = (("1e12", None), ("1e12", None), ("1e10", None), ("1e10", "50n 50u 40u"),
-            ("1e10", "100n 20u 15u"), ("1e10", "10n 200u 150u"))
-SHUNTS = tuple(shunt for shunt, _ in ATTEMPTS)
+# shunt from every node to ground, Newton's relative tolerance, and for the last ones a slow ramp of
+# the supplies (tstep, tstop, ramp time) in place of gmin and source stepping, for each attempt at a
+# solution, the later ones in a new session. Whether gmin stepping reaches the bias point of the
+# channel from scratch changes from one pin setting to the next and from one tolerance to the next
+# as if by chance: in scratch runs of the model testbench's operating point at tt, 9 of 21 settings
+# of a standalone input failed at 1e-4, and each looser tolerance solved a different part of them.
+# The solution itself moves by less than 1e-10 V between 1e-4 and 1e-3, because Newton converges
+# quadratically near it, and the session returns to 1e-4 after a looser attempt.
+RELTOL = "1e-4"
+ATTEMPTS = (("1e12", None, RELTOL), ("1e12", None, RELTOL), ("1e12", None, "1e-3"),
+            ("1e12", None, "3e-4"), ("1e10", None, "1.5e-4"), ("1e11", None, "5e-4"),
+            ("1e12", None, "2e-3"), ("1e12", None, "7e-4"), ("1e10", None, "2e-4"),
+            ("1e10", "50n 50u 40u", RELTOL), ("1e10", "100n 20u 15u", RELTOL),
+            ("1e10", "10n 200u 150u", RELTOL))
+SHUNTS = tuple(shunt for shunt, _, _ in ATTEMPTS)
 VT_RANGE = (1.9, 2.3)
 VT_TOLERANCE = 0.01
 MARKER = "@@done@@"
@@ -46,8 +55,9 @@ class Session:
     find the bias point depends on what the session solved before. Some mismatch samples lost the
     bias core's self-heating node there, and one fast_cold sweep settled in a false state with VT
     near 2.9 V. A new session with the same sources solved both, so a failed or false solution is
-    tried again there. The shunt of 1 TOhm (10 GOhm at the later attempts) from every node leaks at
-    most a fraction of a nanoamp. One mismatch sample with the test DAC at codes 41 and 63 failed
+    tried again there, and the later attempts change the shunt or the tolerance, which changes the
+    path of gmin stepping. The shunt of 1 TOhm (10 GOhm at some later attempts) from every node leaks
+    at most a fraction of a nanoamp. One mismatch sample with the test DAC at codes 41 and 63 failed
     every stepping method and solved only with the supplies ramped slowly, at a ramp time that
     differed between the codes, which the last attempts try in turn."""
 
@@ -65,7 +75,7 @@ class Session:
         self.vt = None
         self.start(SHUNTS[0])
 
-    def start(self, shunt, ramp=None):
+    def start(self, shunt, ramp=None, reltol=RELTOL):
         """A new ngspice session on the same deck, with the sources as they were last set."""
         self.stop()
         self.log.write(f"# new session, rshunt={shunt}\n")
@@ -74,7 +84,7 @@ class Session:
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.command("set num_threads=1")
         self.command("set wr_singlescale")
-        self.command("option reltol=1e-4")
+        self.command(f"option reltol={reltol}")
         self.command(f"option rshunt={shunt}")
         if ramp:
             self.command(f"optran 1 0 0 {ramp}")
@@ -115,9 +125,9 @@ class Session:
     def solve(self, analysis):
         """Run an op or dc analysis, in a new session if an attempt fails or lands in a false state."""
         failures = []
-        for attempt, (shunt, ramp) in enumerate(ATTEMPTS):
+        for attempt, (shunt, ramp, reltol) in enumerate(ATTEMPTS):
             if attempt:
-                self.start(shunt, ramp)
+                self.start(shunt, ramp, reltol)
             try:
                 self.command(analysis)
             except SimulationError as error:
@@ -131,6 +141,8 @@ class Session:
                 expected = f"{self.vt:.4f} V"
                 valid = abs(low - self.vt) < VT_TOLERANCE and abs(high - self.vt) < VT_TOLERANCE
             if valid:
+                if reltol != RELTOL:
+                    self.command(f"option reltol={RELTOL}")
                 if attempt:
                     print(f"'{analysis}' solved at attempt {attempt + 1} after: " + "; ".join(failures))
                 if self.vt is None:
@@ -140,14 +152,32 @@ class Session:
         raise SimulationError(f"'{analysis}' found no valid solution: " + "; ".join(failures))
 
     def analyse(self, analysis):
-        """Run an ac or noise analysis, once more in a new session if ngspice fails."""
-        try:
-            self.command(analysis)
-        except SimulationError as error:
-            print(f"'{analysis}' failed, a new session tries again: {error}")
-            self.start(SHUNTS[1])
-            self.solve("op")
-            self.command(analysis)
+        """Run an ac or noise analysis, which solves its own operating point from scratch, with the
+        attempts of solve in turn, each checked for a false state by an op in the same session."""
+        failures = []
+        for attempt, (shunt, ramp, reltol) in enumerate(ATTEMPTS):
+            if attempt:
+                self.start(shunt, ramp, reltol)
+                try:
+                    self.command("op")
+                except SimulationError as error:
+                    failures.append(f"attempt {attempt + 1}: {error}")
+                    continue
+                low = self.value(f"vecmin({self.probe})")
+                if self.vt is not None and abs(low - self.vt) > VT_TOLERANCE:
+                    failures.append(f"attempt {attempt + 1}: VT {low:.4f} V against {self.vt:.4f} V")
+                    continue
+            try:
+                self.command(analysis)
+            except SimulationError as error:
+                failures.append(f"attempt {attempt + 1}: {error}")
+                continue
+            if reltol != RELTOL:
+                self.command(f"option reltol={RELTOL}")
+            if attempt:
+                print(f"'{analysis}' solved at attempt {attempt + 1} after: " + "; ".join(failures))
+            return
+        raise SimulationError(f"'{analysis}' found no valid solution: " + "; ".join(failures))
 
     def alter(self, source, value):
         self.sources[source] = value

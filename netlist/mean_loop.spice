@@ -1,4 +1,4 @@
-.subckt mean_loop VCC GND L2P L2N OUTP OUTN MEAN IN INR INT GATE RSSI VBN VCAS
+.subckt mean_loop VCC GND L2P L2N OUTP OUTN MEAN IN INT GATE RSSI VBN VCAS
 
 * mode
 xmmp MEANB MEAN VCC VCC sg13_hv_pmos w=1u l=0.5u
@@ -25,8 +25,9 @@ xrin L2N GN GND rppd w=1u l=19u
 * levels do not
 xmip NA GP S GND sg13_hv_nmos w=24u l=1u
 xmin NB GN S GND sg13_hv_nmos w=24u l=1u
-xmen S MEAN TAIL GND sg13_hv_nmos w=4u l=0.5u
-xmt TAIL VBN GND GND sg13_lv_nmos w=5.68u l=1u
+* the tail stays on with MEAN low: a pair switched off leaves its nodes floating and the operating
+* point of the whole channel fails to converge; the discharged integrator holds the sink off
+xmt S VBN GND GND sg13_lv_nmos w=5.68u l=1u
 
 * mirrors, large because their imbalance over the full output current is a threshold error
 xma1 A1 NA VCC VCC sg13_lv_pmos w=30u l=5u
@@ -53,7 +54,10 @@ xcffp FFP INT cap_cmim w=55u l=55u
 xrffn OUTN FFN GND rppd w=1u l=16u
 xcffn FFN GND cap_cmim w=55u l=55u
 xcint2 INT GND cap_cmim w=73.5u l=73.5u
-xmdis INT MEANB GND GND sg13_hv_nmos w=1u l=0.5u
+* with MEAN low the transconductor's full output current, up to its 79 uA tail, flows here, and
+* about 0.1 kohm keeps the sink gate within about 10 mV of ground, so that the sink stays off and the
+* loop has no gain around the comparator's balance point
+xmdis INT MEANB GND GND sg13_hv_nmos w=20u l=0.5u ng=2
 
 * sink
 xmsink IN GATE GND GND sg13_hv_nmos w=5u l=1u ng=2
@@ -62,9 +66,11 @@ xmsink IN GATE GND GND sg13_hv_nmos w=5u l=1u ng=2
 xmcopy R0 GATE GND GND sg13_hv_nmos w=5u l=1u ng=2
 xmcas R1 RG R0 GND sg13_hv_nmos w=10u l=0.5u
 
-* cascode amplifier, pmos followers shift both inputs up to the nmos pair
+* cascode amplifier, pmos followers shift both inputs up to the nmos pair; referred to in
+* itself, because a gate on inr, the replica's input, left the operating point of the whole
+* channel unsolved at fast_cold; the follower adds a few fF to in
 xmfr FR BP VCC VCC sg13_hv_pmos w=4u l=2u
-xmfrs GND INR FR VCC sg13_hv_pmos w=4u l=1u
+xmfrs GND IN FR VCC sg13_hv_pmos w=4u l=1u
 xmfd FD BP VCC VCC sg13_hv_pmos w=4u l=2u
 xmfds GND R0 FD VCC sg13_hv_pmos w=4u l=1u
 xmar AR FR AS GND sg13_hv_nmos w=4u l=1u

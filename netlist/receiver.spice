@@ -73,7 +73,7 @@ xtdac VCC GND TOUT TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0 IREFT current_dac
 xrdac VCC GND ROUT VCC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFR current_dac
 
 * mean cancellation, senses the last limiter so that every comparator offset lies inside the loop
-xmean VCC GND L2P L2N DOUTP DOUTN MEAN MOUT INR MINT MGATE RSSI VBN VCAS mean_loop
+xmean VCC GND L2P L2N DOUTP DOUTN MEAN MOUT MINT MGATE RSSI VBN VCAS mean_loop
 
 * wire load estimates between blocks; the straps inside tia and input_stage come from
 * their extracted layouts, so x and xr carry only the route between the cells
