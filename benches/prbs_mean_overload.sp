@@ -31,7 +31,7 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 * every node is kept for the vce scan; steps of at most 5 ps, as in the other prbs testbenches,
 * resolve the 25 ps edges
 .options method=gear reltol=1e-4 interp
-.tran 4p {tstop} 0 5p
+.tran 5p {tstop} 0 5p
 .control
 set filetype=binary
 run
