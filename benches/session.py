@@ -21,7 +21,6 @@ ATTEMPTS = (("1e12", None, RELTOL), ("1e12", None, RELTOL), ("1e12", None, "1e-3
             ("1e12", None, "2e-3"), ("1e12", None, "7e-4"), ("1e10", None, "2e-4"),
             ("1e10", "50n 50u 40u", RELTOL), ("1e10", "100n 20u 15u", RELTOL),
             ("1e10", "10n 200u 150u", RELTOL))
-SHUNTS = tuple(shunt for shunt, _, _ in ATTEMPTS)
 VT_RANGE = (1.9, 2.3)
 VT_TOLERANCE = 0.01
 MARKER = "@@done@@"
@@ -73,12 +72,14 @@ class Session:
         self.resistors = {}
         self.process = None
         self.vt = None
-        self.start(SHUNTS[0])
+        self.lead = 0
+        self.start(*ATTEMPTS[0])
 
     def start(self, shunt, ramp=None, reltol=RELTOL):
         """A new ngspice session on the same deck, with the sources as they were last set."""
         self.stop()
-        self.log.write(f"# new session, rshunt={shunt}\n")
+        self.settings = (shunt, ramp, reltol)
+        self.log.write(f"# new session, rshunt={shunt}, reltol={reltol}, ramp={ramp}\n")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
@@ -122,16 +123,33 @@ class Session:
                 raise SimulationError(f"ngspice: {line} (during '{text}')")
         return lines
 
+    def attempts(self):
+        """The attempts in turn from the one that solved last, each with whether it needs a new
+        session. An operating point that needed a later attempt tends to need it again at the next
+        analysis of the same die, so starting there saves the failed attempts before it."""
+        for turn in range(len(ATTEMPTS)):
+            index = (self.lead + turn) % len(ATTEMPTS)
+            yield index, ATTEMPTS[index], turn > 0 or ATTEMPTS[index] != self.settings
+
+    def succeeded(self, index, analysis, failures):
+        self.lead = index
+        shunt, ramp, reltol = ATTEMPTS[index]
+        if reltol != RELTOL:
+            self.command(f"option reltol={RELTOL}")
+            self.settings = (shunt, ramp, RELTOL)
+        if failures:
+            print(f"'{analysis}' solved at attempt {index + 1} after: " + "; ".join(failures))
+
     def solve(self, analysis):
         """Run an op or dc analysis, in a new session if an attempt fails or lands in a false state."""
         failures = []
-        for attempt, (shunt, ramp, reltol) in enumerate(ATTEMPTS):
-            if attempt:
-                self.start(shunt, ramp, reltol)
+        for index, settings, new in self.attempts():
+            if new:
+                self.start(*settings)
             try:
                 self.command(analysis)
             except SimulationError as error:
-                failures.append(f"attempt {attempt + 1}: {error}")
+                failures.append(f"attempt {index + 1}: {error}")
                 continue
             low, high = self.value(f"vecmin({self.probe})"), self.value(f"vecmax({self.probe})")
             if self.vt is None:
@@ -141,41 +159,35 @@ class Session:
                 expected = f"{self.vt:.4f} V"
                 valid = abs(low - self.vt) < VT_TOLERANCE and abs(high - self.vt) < VT_TOLERANCE
             if valid:
-                if reltol != RELTOL:
-                    self.command(f"option reltol={RELTOL}")
-                if attempt:
-                    print(f"'{analysis}' solved at attempt {attempt + 1} after: " + "; ".join(failures))
+                self.succeeded(index, analysis, failures)
                 if self.vt is None:
                     self.vt = low
                 return
-            failures.append(f"attempt {attempt + 1}: VT from {low:.4f} to {high:.4f} V against {expected}")
+            failures.append(f"attempt {index + 1}: VT from {low:.4f} to {high:.4f} V against {expected}")
         raise SimulationError(f"'{analysis}' found no valid solution: " + "; ".join(failures))
 
     def analyse(self, analysis):
         """Run an ac or noise analysis, which solves its own operating point from scratch, with the
-        attempts of solve in turn, each checked for a false state by an op in the same session."""
+        attempts of solve in turn, each in a new session checked for a false state by an op."""
         failures = []
-        for attempt, (shunt, ramp, reltol) in enumerate(ATTEMPTS):
-            if attempt:
-                self.start(shunt, ramp, reltol)
+        for index, settings, new in self.attempts():
+            if new:
+                self.start(*settings)
                 try:
                     self.command("op")
                 except SimulationError as error:
-                    failures.append(f"attempt {attempt + 1}: {error}")
+                    failures.append(f"attempt {index + 1}: {error}")
                     continue
                 low = self.value(f"vecmin({self.probe})")
                 if self.vt is not None and abs(low - self.vt) > VT_TOLERANCE:
-                    failures.append(f"attempt {attempt + 1}: VT {low:.4f} V against {self.vt:.4f} V")
+                    failures.append(f"attempt {index + 1}: VT {low:.4f} V against {self.vt:.4f} V")
                     continue
             try:
                 self.command(analysis)
             except SimulationError as error:
-                failures.append(f"attempt {attempt + 1}: {error}")
+                failures.append(f"attempt {index + 1}: {error}")
                 continue
-            if reltol != RELTOL:
-                self.command(f"option reltol={RELTOL}")
-            if attempt:
-                print(f"'{analysis}' solved at attempt {attempt + 1} after: " + "; ".join(failures))
+            self.succeeded(index, analysis, failures)
             return
         raise SimulationError(f"'{analysis}' found no valid solution: " + "; ".join(failures))
 

@@ -158,3 +158,28 @@ The drawn tia and input_stage were read from their scripts, built, extracted wit
      - minor
      - The collector straps of each row are 4 um apart (3.8 fF of coupling). A VT shield at the old pitch was tried and added more load to VT than it removed.
      - the extracted coupling in the datasheet; comparator eye at every corner in receiver.toml; bandwidth in input_stage.toml
+   * - R19
+     - A mean loop that senses L0P - L0N settles the decision where L0 equals the first limiter's offset. The limiter pair's 5.7 mV sigma is about 0.8 uA at the input, so about half of all dies would miss 0.5 uA, and no trim code moves it.
+     - serious
+     - The transconductor senses L2P - L2N, through an rppd resistor from each limiter output, so every comparator offset lies inside the loop.
+     - row mean_threshold over the 30 trimmed mismatch samples with limiter and transconductor mismatch drawn
+   * - R20
+     - A sink sized for 10 uA carries only 106 to 132 uA at IN's lowest voltage, so at 500 uA pp the TIA takes up to +370 uA, and a plain 1/10 copy of a sink in triode reads 35 % high at 250 uA.
+     - blocking
+     - The sink (w=5u l=1u in two fingers) carries 260 uA at the lowest IN with its gate below VCC - 0.5 V at 3.0 V. The RSSI copy's drain is held at IN by a cascode that an amplifier drives, into a cascoded 10:1 PMOS mirror. The plan referred the amplifier to INR. It is referred to IN through a PMOS follower instead, because the gate on INR left the channel's operating point unsolved at fast_cold, and the follower adds a few fF to IN.
+     - rows rssi_error and rssi_error_mismatch from 5 to 250 uA, and mean_overload_errors
+   * - R21
+     - Unipolar light with MEAN low, at start-up and during an acquisition reaches the TIA whole. A DC sweep to +1 mA took Q3 to 2.04 to 2.06 V at 3.6 V.
+     - serious
+     - A follower clamp from VFC to F keeps Q3 conducting, with its base below VFC by a drop that cancels the clamp's own Vbe drift, and the replica has its own cascode bias VCASR.
+     - rows overload_vce (-250 uA to +1 mA with MEAN low and high), transient_vce (start-up with light, acquisition and MEAN falling) and mean_overload_vce
+   * - R22
+     - In the four-channel array an aggressor's IN couples through 10 fF and the bond wires at about -30 dB, short of -35 dB.
+     - serious
+     - A GND pad and bond wire between neighbouring IN pads, with at most 3 fF and a coupling of 0.08.
+     - open, because the array is not built yet (signoff/pending, receiver_array)
+   * - R23
+     - The mean-mode transients, their Vce scans and acquisition with data would take the CI run well past 30 minutes on 8 cores.
+     - serious
+     - Mean-mode transients start with the light at its mean, the mean-mode overload and its Vce scan share one run, acquisition runs in CI as a DC light step with coarse time steps, and acquisition with data is the record ``make acquisition``.
+     - the CI wall time given with each landing

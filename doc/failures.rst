@@ -128,3 +128,14 @@ Model testbench
 - The first .noise of the input_stage block named its output nodes in upper case. ngspice matched them to no node, so the same analysis gave an integrated noise of zero in batch mode, and in the pipe session it stopped with "incomplete CKTunsetup()". The nodes of every noise command are now written in lower case.
 - The first eye of the channel's response came out at -26.4 mV at tt (scratch run of the model testbench), because the comparator takes XF - X as its positive input (L0P is high for photocurrent into IN) and X - XF falls with the photocurrent. The eye is now taken from XF - X, which gives 26.2 mV at 20 uA peak to peak.
 - The deck's title line named the error-and-noise model, and the session's check for ngspice errors, which looks for the word in every line of output, refused the deck at its first command, because ngspice echoes the title. The check now passes over the echoed title line, and the title names the noise and sensitivity model.
+
+Mean-cancellation loop
+----------------------
+
+- The first mean_loop switched the transconductor's tail off with MEAN low. The switched-off pair left its mirror nodes with no defined current, and the channel's operating point failed to converge. The tail now stays on, and the discharge switch on the integrator takes the transconductor's output current.
+- With a 1 um discharge switch the sink gate sat some tens of mV above ground while the transconductor drove its full current into the switch, so the loop kept some gain around the comparator's balance point with MEAN low. The testmode run at slow_cold then failed its fine threshold sweep, with VT alternating between 2.058 and 2.090 V and DOUTP - DOUTN changing sign 59 times. The switch is now w=20u in two fingers, and the same run meets the row (0.024 uA).
+- The RSSI cascode amplifier first took IN's potential from INR, the replica's input. That gate left the channel's operating point unsolved at fast_cold in five of six scratch runs with the input perturbed by 1 mV, against none of six with the amplifier referred to IN through its own PMOS follower, which adds a few fF to IN. The amplifier is now referred to IN.
+- A switch that held the RSSI cascode off with MEAN low left the copy's drain between two devices that were both off, with no current to define it. The ac testbench's operating point at tt then failed at 11 of 12 supply settings 0.7 mV apart (scratch runs of the tia configuration's deck), and the tia configuration failed its bandwidth row at tt. Without the switch the amplifier pulls the cascode on, the copy's drain follows it, and the same deck solves at 8 of 8 settings. RSSI still reads zero with MEAN low, because the copy's gate is at ground.
+- The ac testbench lists every cell's schematic so that a configuration of one drawn cell gets the rest, and it did not list mean_loop. The tia and input_stage configurations therefore stopped with an unknown subcircuit once mean_loop was in the channel, which failed CI in 20 s. The testbench now includes mean_loop too.
+- With the loop in the channel, gmin stepping from scratch became a matter of chance in the session testbenches. In scratch runs of the model testbench's operating point at tt, 9 of 21 settings of a standalone input 1 mV apart failed at a relative tolerance of 1e-4, against 3 of 21 without mean_loop and none without mean_loop and the follower clamp. ngspice reports a NaN in the self-heating of an npn13G2 in the bias core during the first Newton iterations of every attempt, and in a failed attempt the NaN reaches every node. A looser tolerance solves a different subset of the settings, and the solution moves by less than 1e-10 V between 1e-4 and 1e-3. The session now tries nine stepping attempts at tolerances from 1e-4 to 2e-3 before the slow supply ramps, and returns to 1e-4 after a looser success. A failed attempt costs about 50 s of CPU, and the model testbench at tt, which needed the fourth attempt for each of its seven analyses, took 20 minutes in the sign-off run of commit b0e2ecc. Each analysis now starts from the attempt that solved last, and the same testbench takes about 4 minutes with the same figures. The cause of the sensitivity to the tolerance was not found.
+- The mean-mode overload testbench first stored its output at 4 ps with steps of up to 5 ps and interpolated output. The stored waveforms then held nonsense values of up to 22 V on the limiter outputs between valid stretches, so the sign-off run of commit b0e2ecc counted 117 to 128 errors and a Vce above 100 V at every corner. With the output at the same 5 ps as the largest step, the run at tt is error-free with a Vce of 1.396 V at 3.6 V and 105 C.
