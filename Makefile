@@ -33,11 +33,17 @@ test: setup build layout pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# the configurations run side by side, and each one's report is printed once all have ended
 signoff:
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 $(BENCHES): setup layout
 	signoff sim signoff/receiver.toml $@ --corner $(CORNER)
@@ -74,7 +80,10 @@ strap-resistance: setup layout
 	signoff sim signoff/receiver.toml noise --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2
 
 acquisition: plot-setup layout
-	signoff sim records/receiver.toml acquisition_data_20 acquisition_data_500 --corner tt -j 2
+	signoff sim records/receiver.toml acquisition_data_20 --corner tt --out build/signoff/records.sim.acquisition_data_20 & \
+	  low=$$!; \
+	  signoff sim records/receiver.toml acquisition_data_500 --corner tt --out build/signoff/records.sim.acquisition_data_500; \
+	  high=$$?; wait $$low && test $$high -eq 0
 	PYTHONPATH=. python3 doc/plots.py acquisition
 
 rssi: plot-setup layout

@@ -82,8 +82,8 @@ Largest Vce, -250 uA to +1 mA DC (V)     at most 1.5     extracted  1.444       
 Largest Vce, start-up and MEAN (V)       at most 1.5     extracted  1.450              1.467                1.439
 Mean mode errors, 0 to 20 uA (bits)      0               extracted  0       0          0         0          0
 Mean mode eye, 0 to 20 uA (mV)           none            extracted  595     476        671       521        724
-Mean mode errors, 0 to 500 uA (bits)     0               extracted  MO_TT   MO_SC      MO_SH     MO_FC      MO_FH
-Mean mode Vce, 0 to 500 uA (V)           at most 1.5     extracted  MV_TT              MV_SH                MV_FH
+Mean mode errors, 0 to 500 uA (bits)     0               extracted  0       0          0         0          0
+Mean mode Vce, 0 to 500 uA (V)           at most 1.5     extracted  1.396              1.431                1.376
 Mean mode noise (uA rms)                 at most 0.7     extracted  0.289   0.256      0.338     0.253      0.326
 Acquisition, 10 and 250 uA steps (us)    at most 5       extracted  1.43    2.35       1.69      1.23       0.93
 Mean loop phase margin (deg)             at least 45     extracted  77.6    82.2       76.3      90.1       72.2
