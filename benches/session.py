@@ -124,15 +124,21 @@ class Session:
         return lines
 
     def attempts(self):
-        """The attempts in turn from the one that solved last, each with whether it needs a new
-        session. An operating point that needed a later attempt tends to need it again at the next
-        analysis of the same die, so starting there saves the failed attempts before it."""
-        for turn in range(len(ATTEMPTS)):
-            index = (self.lead + turn) % len(ATTEMPTS)
+        """The stepping attempts in turn from the one that solved last, then the slow ramps, each
+        with whether it needs a new session. An operating point that needed a later attempt tends
+        to need it again at the next analysis of the same die, so starting there saves the failed
+        attempts before it. A ramp is never the first try, because a ramp that fails costs up to
+        three times as long as a stepping attempt."""
+        stepping = [index for index, (_, ramp, _) in enumerate(ATTEMPTS) if not ramp]
+        ramps = [index for index, (_, ramp, _) in enumerate(ATTEMPTS) if ramp]
+        start = stepping.index(self.lead)
+        order = stepping[start:] + stepping[:start] + ramps
+        for turn, index in enumerate(order):
             yield index, ATTEMPTS[index], turn > 0 or ATTEMPTS[index] != self.settings
 
     def succeeded(self, index, analysis, failures):
-        self.lead = index
+        if not ATTEMPTS[index][1]:
+            self.lead = index
         shunt, ramp, reltol = ATTEMPTS[index]
         if reltol != RELTOL:
             self.command(f"option reltol={RELTOL}")

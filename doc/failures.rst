@@ -139,3 +139,6 @@ Mean-cancellation loop
 - The ac testbench lists every cell's schematic so that a configuration of one drawn cell gets the rest, and it did not list mean_loop. The tia and input_stage configurations therefore stopped with an unknown subcircuit once mean_loop was in the channel, which failed CI in 20 s. The testbench now includes mean_loop too.
 - With the loop in the channel, gmin stepping from scratch became a matter of chance in the session testbenches. In scratch runs of the model testbench's operating point at tt, 9 of 21 settings of a standalone input 1 mV apart failed at a relative tolerance of 1e-4, against 3 of 21 without mean_loop and none without mean_loop and the follower clamp. ngspice reports a NaN in the self-heating of an npn13G2 in the bias core during the first Newton iterations of every attempt, and in a failed attempt the NaN reaches every node. A looser tolerance solves a different subset of the settings, and the solution moves by less than 1e-10 V between 1e-4 and 1e-3. The session now tries nine stepping attempts at tolerances from 1e-4 to 2e-3 before the slow supply ramps, and returns to 1e-4 after a looser success. A failed attempt costs about 50 s of CPU, and the model testbench at tt, which needed the fourth attempt for each of its seven analyses, took 20 minutes in the sign-off run of commit b0e2ecc. Each analysis now starts from the attempt that solved last, and the same testbench takes about 4 minutes with the same figures. The cause of the sensitivity to the tolerance was not found.
 - The mean-mode overload testbench first stored its output at 4 ps with steps of up to 5 ps and interpolated output. The stored waveforms then held nonsense values of up to 22 V on the limiter outputs between valid stretches, so the sign-off run of commit b0e2ecc counted 117 to 128 errors and a Vce above 100 V at every corner. With the output at the same 5 ps as the largest step, the run at tt is error-free with a Vce of 1.396 V at 3.6 V and 105 C.
+- ``make acquisition`` first ran both acquisition testbenches in one ``signoff sim``, whose folder is named after both, so the plot script, which reads each testbench's own folder, could not find them. The two testbenches now run side by side, each into its own folder.
+- The acquisition with 500 uA peak-to-peak data from dark stopped at 1.59 us with timestep too small in an npn13G2 of the tia, at a relative tolerance of 1e-3 (``signoff sim records/receiver.toml acquisition_data_500`` on the files of commit d2a75f1 with the run shortened from 30 to 10 us). That deck now runs at 1e-4 and for 4 us, which is still longer than the 2.35 us worst DC acquisition.
+- Starting every analysis at the attempt that solved last made a slow supply ramp the first try of mismatch sample 22 once a ramp had solved one of its operating points. When the ramp then failed, every stepping attempt followed, and the sample's mean testbench passed signoff's 30-minute limit in the CI run of commit 7c560cb, which failed the mean-mode threshold and RSSI mismatch rows. A ramp no longer becomes the first try, and the stepping attempts always come before the ramps.
