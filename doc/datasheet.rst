@@ -111,7 +111,7 @@ The mode needs DC-balanced data. It was simulated with PRBS7 only. Plain PRBS7 h
 Acquisition and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From dark, a DC light step of 10 uA or 250 uA is taken over by the sink to within 0.5 uA or 2 %, whichever is larger, in 0.93 to 2.35 us over the corners (acquisition row). ACQUISITION_DATA
+From dark, a DC light step of 10 uA or 250 uA is taken over by the sink to within 0.5 uA or 2 %, whichever is larger, in 0.93 to 2.35 us over the corners (acquisition row). The acquisition with PRBS7 data from dark, ``make acquisition``, has no result yet. At 20 uA peak to peak the 10 us run did not finish within signoff's 60-minute limit, and at 500 uA peak to peak the run stopped with timestep too small in a Q1 instance at 1.59 us (relative tolerance 1e-3, 10 us) and at 0.72 us (1e-4, 4 us), on the files of commits d2a75f1 and 7c560cb. A third attempt, with 20 ps steps and with trapezoidal integration, was stopped unfinished after 10 minutes to free the machine for CI. The item stays open in signoff/pending.
 
 Raising MEAN starts an acquisition from a discharged integrator, and data is not valid until the loop has settled. Lowering MEAN discharges INT, and the TIA then takes the whole photocurrent, which the follower clamp keeps within the Vce limit (see Overload). Test mode and the production trim must run with MEAN low, because in mean mode the loop would sink the test DAC current. The trim code stays in force with MEAN high, where it keeps the sunk current close to the mean photocurrent and so sets the RSSI error at the low end. With no light the loop centres the threshold on the dark level, the sink carries almost nothing, and DOUTP/DOUTN toggle on noise, as in any receiver that removes the mean. RSSI then reads near zero and can serve as a loss-of-signal indication.
 

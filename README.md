@@ -63,7 +63,7 @@ The drawn cells are signed off on their own by `signoff run signoff/tia.toml` an
 
 The list of what is still open, with reasons, is signoff/pending. It holds the stretch row offset_sigma, which is missed, and the cells and the array that are not built or drawn yet.
 
-The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, run at commit 3be5eae), `make trim-temperature` (the threshold of the 30 trimmed mismatch samples at -40 and 105 C, run on the files of commit f124e03), `make psrr` (supply rejection, run at commit 3be5eae), `make strap-resistance` (the noise with tia extracted with wire resistance beside the capacitance-only run, on the files of commit b0e2ecc), `make rssi` (the RSSI transfer at the five corners, on the files of commit b0e2ecc) and `make acquisition` (mean mode from dark to PRBS7 data at 20 and 500 uA pp at tt, ACQ_README).
+The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, run at commit 3be5eae), `make trim-temperature` (the threshold of the 30 trimmed mismatch samples at -40 and 105 C, run on the files of commit f124e03), `make psrr` (supply rejection, run at commit 3be5eae), `make strap-resistance` (the noise with tia extracted with wire resistance beside the capacitance-only run, on the files of commit b0e2ecc), `make rssi` (the RSSI transfer at the five corners, on the files of commit b0e2ecc) and `make acquisition` (mean mode from dark to PRBS7 data at 20 and 500 uA pp at tt, which has not run to the end yet and is open in signoff/pending).
 
 ## Tools
 
