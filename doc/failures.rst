@@ -141,4 +141,4 @@ Mean-cancellation loop
 - The mean-mode overload testbench first stored its output at 4 ps with steps of up to 5 ps and interpolated output. The stored waveforms then held nonsense values of up to 22 V on the limiter outputs between valid stretches, so the sign-off run of commit b0e2ecc counted 117 to 128 errors and a Vce above 100 V at every corner. With the output at the same 5 ps as the largest step, the run at tt is error-free with a Vce of 1.396 V at 3.6 V and 105 C.
 - ``make acquisition`` first ran both acquisition testbenches in one ``signoff sim``, whose folder is named after both, so the plot script, which reads each testbench's own folder, could not find them. The two testbenches now run side by side, each into its own folder.
 - The acquisition with 500 uA peak-to-peak data from dark stopped at 1.59 us with timestep too small in an npn13G2 of the tia, at a relative tolerance of 1e-3 (``signoff sim records/receiver.toml acquisition_data_500`` on the files of commit d2a75f1 with the run shortened from 30 to 10 us). That deck now runs at 1e-4 and for 4 us, which is still longer than the 2.35 us worst DC acquisition.
-- Starting every analysis at the attempt that solved last made a slow supply ramp the first try of mismatch sample 22 once a ramp had solved one of its operating points. When the ramp then failed, every stepping attempt followed, and the sample's mean testbench passed signoff's 30-minute limit in the CI run of commit 7c560cb, which failed the mean-mode threshold and RSSI mismatch rows. A ramp no longer becomes the first try, and the stepping attempts always come before the ramps.
+- Starting every analysis at the attempt that solved last made a slow supply ramp the first try of mismatch sample 22 once a ramp had solved one of its operating points. When the ramp then failed, every stepping attempt followed, and the sample's mean testbench passed signoff's 30-minute limit in the CI run of commit 7c560cb, which failed the mean-mode threshold and RSSI mismatch rows. A ramp no longer becomes the first try, and the stepping attempts always come before the ramps. The CI run of commit 854a372 still lost the sample: its static threshold sweep with the loop held found no solution at any of the twelve attempts. The two rows that depend on it are open in the pending list, with the figures of the run in which the sample solved.
