@@ -66,9 +66,9 @@ xmsink IN GATE GND GND sg13_hv_nmos w=5u l=1u ng=2
 xmcopy R0 GATE GND GND sg13_hv_nmos w=5u l=1u ng=2
 xmcas R1 RG R0 GND sg13_hv_nmos w=10u l=0.5u
 
-* cascode amplifier, pmos followers shift both inputs up to the nmos pair; referred to in
-* itself, because a gate on inr, the replica's input, left the operating point of the whole
-* channel unsolved at fast_cold; the follower adds a few fF to in
+* cascode amplifier, pmos followers shift both inputs up to the nmos pair. the follower senses
+* in itself, not inr, because a gate on inr left the channel's operating point unsolved at
+* fast_cold; it adds a few fF to in
 xmfr FR BP VCC VCC sg13_hv_pmos w=4u l=2u
 xmfrs GND IN FR VCC sg13_hv_pmos w=4u l=1u
 xmfd FD BP VCC VCC sg13_hv_pmos w=4u l=2u
