@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from session import SimulationError
+from session import SimulationError, report_fallbacks
 from testmode import LSB_TEMP_C, Channel, production_read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,14 +42,11 @@ rrssi RSSIL GND 60k
 .save i(vsink) i(vint) i(vrssi) v(MINT) v(xdut.x) v(xdut.xf)"""
 
 
-def trim_code(folder, temp_c):
+def trim_code(folder, temp_c, channels):
     """TRIM of the production trim, in a session at the wafer-test temperature of the same corner."""
     channel = Channel(folder, "trim", LSB_TEMP_C, MEAN_PARTS)
-    try:
-        untrimmed, _, trim_read, trim = production_read(channel, folder)
-    except SimulationError:
-        channel.close()
-        raise
+    channels.append(channel)
+    untrimmed, _, trim_read, trim = production_read(channel, folder)
     if temp_c == LSB_TEMP_C:
         return trim, channel
     channel.close()
@@ -135,11 +132,12 @@ def threshold(channel):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    channel = None
+    channels = []
     try:
-        trim, channel = trim_code(folder, temp_c)
+        trim, channel = trim_code(folder, temp_c, channels)
         if channel is None:
             channel = Channel(folder, "mean", None, MEAN_PARTS)
+            channels.append(channel)
         channel.set_pins(trim=trim, mean=True)
         fraction = rssi(channel, folder)
         open_loop(channel)
@@ -148,8 +146,9 @@ def main():
         print(f"mean: {error}", file=sys.stderr)
         return 1
     finally:
-        if channel is not None:
+        for channel in channels:
             channel.close()
+        report_fallbacks(channels)
     print(f"trim = {trim}")
     print(f"rssi_error = {fraction:.5f}")
     print(f"threshold_ua = {error * 1e6:.5f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from session import Session, SimulationError
+from session import Session, SimulationError, report_fallbacks
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -48,7 +48,7 @@ iinr GND INR dc 0 ac 0
 .include {root}/benches/cdr_load.inc
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F FB FR FR IN INR INR IN MINT MINT channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F FB FR FR IN INR INR IN MINT MINT channel selfheat=0
 
 * one q1 instance at q1's base voltage, for its small-signal figures
 vqb QB GND dc 0.85
@@ -214,6 +214,7 @@ def main():
     finally:
         if session is not None:
             session.close()
+            report_fallbacks([session])
 
     for name, value in figures.items():
         print(f"  {name:<12} {value:.5g}")

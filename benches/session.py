@@ -7,20 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-# shunt from every node to ground, Newton's relative tolerance, and for the last ones a slow ramp of
-# the supplies (tstep, tstop, ramp time) in place of gmin and source stepping, for each attempt at a
-# solution, the later ones in a new session. Whether gmin stepping reaches the bias point of the
-# channel from scratch changes from one pin setting to the next and from one tolerance to the next
-# as if by chance: in scratch runs of the model testbench's operating point at tt, 9 of 21 settings
-# of a standalone input failed at 1e-4, and each looser tolerance solved a different part of them.
-# The solution itself moves by less than 1e-10 V between 1e-4 and 1e-3, because Newton converges
-# quadratically near it, and the session returns to 1e-4 after a looser attempt.
 RELTOL = "1e-4"
-ATTEMPTS = (("1e12", None, RELTOL), ("1e12", None, RELTOL), ("1e12", None, "1e-3"),
-            ("1e12", None, "3e-4"), ("1e10", None, "1.5e-4"), ("1e11", None, "5e-4"),
-            ("1e12", None, "2e-3"), ("1e12", None, "7e-4"), ("1e10", None, "2e-4"),
-            ("1e10", "50n 50u 40u", RELTOL), ("1e10", "100n 20u 15u", RELTOL),
-            ("1e10", "10n 200u 150u", RELTOL))
+# 1 TOhm from every node to ground leaks at most a fraction of a nanoamp
+SHUNT = "1e12"
+# the one fallback: a new session whose operating points skip gmin and source stepping and ramp every
+# source from zero over 40 us instead (tstep, tstop, ramp), as the channel powers up with its pins set
+FALLBACK_RAMP = "50n 50u 40u"
 VT_RANGE = (1.9, 2.3)
 VT_TOLERANCE = 0.01
 MARKER = "@@done@@"
@@ -50,18 +42,13 @@ def corner_header(folder, name, temp_c=None):
 class Session:
     """A deck in one ngspice process, with its DC sources kept across restarts.
 
-    Every op and every first dc point starts from scratch, and whether gmin and source stepping
-    find the bias point depends on what the session solved before. Some mismatch samples lost the
-    bias core's self-heating node there, and one fast_cold sweep settled in a false state with VT
-    near 2.9 V. A new session with the same sources solved both, so a failed or false solution is
-    tried again there, and the later attempts change the shunt or the tolerance, which changes the
-    path of gmin stepping. The shunt of 1 TOhm (10 GOhm at some later attempts) from every node leaks
-    at most a fraction of a nanoamp. One mismatch sample with the test DAC at codes 41 and 63 failed
-    every stepping method and solved only with the supplies ramped slowly, at a ramp time that
-    differed between the codes, which the last attempts try in turn."""
+    Every op and every first dc point starts from scratch. An analysis that fails, or that lands in
+    a false state with VT off the session's first solution, is run once more in a new session on the
+    fallback ramp, and the session counts those analyses."""
 
     def __init__(self, folder, name, deck, probe="v(VT)"):
         self.folder = Path(folder)
+        self.name = name
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
@@ -71,24 +58,26 @@ class Session:
         self.ac_sources = {}
         self.resistors = {}
         self.process = None
+        self.ramped = False
         self.vt = None
-        self.lead = 0
-        self.start(*ATTEMPTS[0])
+        self.analyses = 0
+        self.fallbacks = []
+        self.start()
 
-    def start(self, shunt, ramp=None, reltol=RELTOL):
+    def start(self, ramp=False):
         """A new ngspice session on the same deck, with the sources as they were last set."""
         self.stop()
-        self.settings = (shunt, ramp, reltol)
-        self.log.write(f"# new session, rshunt={shunt}, reltol={reltol}, ramp={ramp}\n")
+        self.ramped = ramp
+        self.log.write(f"# new session{', fallback ramp ' + FALLBACK_RAMP if ramp else ''}\n")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.command("set num_threads=1")
         self.command("set wr_singlescale")
-        self.command(f"option reltol={reltol}")
-        self.command(f"option rshunt={shunt}")
+        self.command(f"option reltol={RELTOL}")
+        self.command(f"option rshunt={SHUNT}")
         if ramp:
-            self.command(f"optran 1 0 0 {ramp}")
+            self.command(f"optran 1 0 0 {FALLBACK_RAMP}")
         for source, value in self.sources.items():
             self.command(f"alter {source} dc={value}")
         for source, value in self.ac_sources.items():
@@ -115,87 +104,59 @@ class Session:
         self.log.flush()
         for line in lines:
             lowered = line.lower()
-            # the echoed title line is the deck's own text, and a singular-matrix warning is left
-            # out because gmin stepping recovers from it
+            # the echoed title line is the deck's own text
             if lowered.startswith("circuit:"):
                 continue
             if "error" in lowered or "aborted" in lowered or "too small" in lowered:
                 raise SimulationError(f"ngspice: {line} (during '{text}')")
         return lines
 
-    def attempts(self):
-        """The stepping attempts in turn from the one that solved last, then the slow ramps, each
-        with whether it needs a new session. An operating point that needed a later attempt tends
-        to need it again at the next analysis of the same die, so starting there saves the failed
-        attempts before it. A ramp is never the first try, because a ramp that fails costs up to
-        three times as long as a stepping attempt."""
-        stepping = [index for index, (_, ramp, _) in enumerate(ATTEMPTS) if not ramp]
-        ramps = [index for index, (_, ramp, _) in enumerate(ATTEMPTS) if ramp]
-        start = stepping.index(self.lead)
-        order = stepping[start:] + stepping[:start] + ramps
-        for turn, index in enumerate(order):
-            yield index, ATTEMPTS[index], turn > 0 or ATTEMPTS[index] != self.settings
+    def check_vt(self, low, high):
+        if self.vt is None:
+            if not (VT_RANGE[0] < low and high < VT_RANGE[1]):
+                return f"VT from {low:.4f} to {high:.4f} V against {VT_RANGE[0]} to {VT_RANGE[1]} V"
+            self.vt = low
+        elif abs(low - self.vt) > VT_TOLERANCE or abs(high - self.vt) > VT_TOLERANCE:
+            return f"VT from {low:.4f} to {high:.4f} V against {self.vt:.4f} V"
+        return None
 
-    def succeeded(self, index, analysis, failures):
-        if not ATTEMPTS[index][1]:
-            self.lead = index
-        shunt, ramp, reltol = ATTEMPTS[index]
-        if reltol != RELTOL:
-            self.command(f"option reltol={RELTOL}")
-            self.settings = (shunt, ramp, RELTOL)
-        if failures:
-            print(f"'{analysis}' solved at attempt {index + 1} after: " + "; ".join(failures))
+    def attempt(self, analysis, op_first, check_after):
+        """One try of the analysis, with VT checked after an op put first or after the analysis."""
+        try:
+            if op_first:
+                self.command("op")
+                fault = self.check_vt(self.value(f"vecmin({self.probe})"), self.value(f"vecmax({self.probe})"))
+                if fault:
+                    return fault
+            self.command(analysis)
+            if check_after:
+                return self.check_vt(self.value(f"vecmin({self.probe})"), self.value(f"vecmax({self.probe})"))
+        except SimulationError as error:
+            return str(error)
+        return None
+
+    def run(self, analysis, own_op):
+        self.analyses += 1
+        if self.ramped:
+            self.start()
+        fault = self.attempt(analysis, False, not own_op)
+        if fault is None:
+            return
+        self.fallbacks.append(analysis)
+        self.start(ramp=True)
+        second = self.attempt(analysis, own_op, not own_op)
+        if second is not None:
+            raise SimulationError(f"'{analysis}' found no valid solution: {fault}; on the fallback ramp: {second}")
+        print(f"'{analysis}' needed the fallback ramp: {fault}")
 
     def solve(self, analysis):
-        """Run an op or dc analysis, in a new session if an attempt fails or lands in a false state."""
-        failures = []
-        for index, settings, new in self.attempts():
-            if new:
-                self.start(*settings)
-            try:
-                self.command(analysis)
-            except SimulationError as error:
-                failures.append(f"attempt {index + 1}: {error}")
-                continue
-            low, high = self.value(f"vecmin({self.probe})"), self.value(f"vecmax({self.probe})")
-            if self.vt is None:
-                expected = f"{VT_RANGE[0]} to {VT_RANGE[1]} V"
-                valid = VT_RANGE[0] < low and high < VT_RANGE[1]
-            else:
-                expected = f"{self.vt:.4f} V"
-                valid = abs(low - self.vt) < VT_TOLERANCE and abs(high - self.vt) < VT_TOLERANCE
-            if valid:
-                self.succeeded(index, analysis, failures)
-                if self.vt is None:
-                    self.vt = low
-                return
-            failures.append(f"attempt {index + 1}: VT from {low:.4f} to {high:.4f} V against {expected}")
-        raise SimulationError(f"'{analysis}' found no valid solution: " + "; ".join(failures))
+        """An op or dc analysis, whose solution must hold VT where the session found it first."""
+        self.run(analysis, own_op=False)
 
     def analyse(self, analysis):
-        """Run an ac or noise analysis, which solves its own operating point from scratch, with the
-        attempts of solve in turn, each in a new session checked for a false state by an op."""
-        failures = []
-        for index, settings, new in self.attempts():
-            if new:
-                self.start(*settings)
-                try:
-                    self.command("op")
-                except SimulationError as error:
-                    failures.append(f"attempt {index + 1}: {error}")
-                    continue
-                low = self.value(f"vecmin({self.probe})")
-                if self.vt is not None and abs(low - self.vt) > VT_TOLERANCE:
-                    failures.append(f"attempt {index + 1}: VT {low:.4f} V against {self.vt:.4f} V")
-                    continue
-            try:
-                self.command(analysis)
-            except SimulationError as error:
-                failures.append(f"attempt {index + 1}: {error}")
-                continue
-            self.succeeded(index, analysis, failures)
-            return
-        raise SimulationError(f"'{analysis}' found no valid solution: " + "; ".join(failures))
+        """An ac or noise analysis, which solves its own operating point; on the fallback an op
+        checks that point first."""
+        self.run(analysis, own_op=True)
 
     def alter(self, source, value):
         self.sources[source] = value
@@ -246,6 +207,14 @@ class Session:
         self.solve(f"dc {source} {start} {stop} {step}")
         table = self.table(expression)
         return table[:, 0], table[:, 1]
+
+
+def report_fallbacks(sessions):
+    """How many analyses of the testbench needed the fallback, as a figure of its own."""
+    analyses = sum(session.analyses for session in sessions)
+    fallbacks = sum(len(session.fallbacks) for session in sessions)
+    print(f"{fallbacks} of {analyses} analyses needed the fallback ramp")
+    print(f"fallbacks = {fallbacks}")
 
 
 def zero_crossing(x, y):

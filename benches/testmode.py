@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from session import Session, SimulationError, corner_header, zero_crossing
+from session import Session, SimulationError, corner_header, report_fallbacks, zero_crossing
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB_TEMP_C = 27.0
@@ -16,6 +16,7 @@ COARSE_STEP_UA = 0.25
 FINE_SPAN_UA = 0.3
 FINE_STEP_UA = 0.01
 MAX_READS = 3
+TEST_STEPS = 33
 
 DECK = """\
 test mode of the channel, driven by a tester script
@@ -45,7 +46,7 @@ rmean MEANS MEAN 1k
 {mean_parts}
 
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR TOUT INR INR MOUT MINT MGATE channel
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR TOUT INR INR MOUT MINT MGATE channel selfheat=0
 
 .save v(DOUTP) v(DOUTN) v(IN) v(VT) i(vforce)
 .end
@@ -103,17 +104,28 @@ class Channel(Session):
         self.alter("ipd", 0)
         return zero_crossing(current, output) * 1e6
 
+    def raise_test(self, code, *expressions):
+        """The expressions at the end of a DC sweep of TEST from low to high with the test DAC at code.
+
+        A fresh operating point with the test DAC sourcing into IN failed every stepping method at
+        high codes, while the same code with TEST low, its output parked, solved at once. So each read
+        starts parked and raises the pin, and every point of the sweep starts from the one before."""
+        self.set_pins(test=False, tdac=code)
+        self.solve(f"dc vtest 0 {self.vdd} {self.vdd / TEST_STEPS}")
+        table = self.table(*expressions)
+        if abs(table[-1, 0] - self.vdd) > 1e-6:
+            raise SimulationError(f"the TEST sweep ends at {table[-1, 0]:.4f} V, not at {self.vdd:g} V")
+        return table[-1, 1:]
+
     def read_code(self, code):
-        self.set_pins(tdac=code)
-        self.solve("op")
-        return int(self.value("v(DOUTP)-v(DOUTN)") > 0)
+        return int(self.raise_test(code, "v(DOUTP)-v(DOUTN)")[0] > 0)
 
     def read_test_mode(self, trim):
         """Successive-approximation search of the toggle code with TEST high, TRIM held and no light.
 
-        A step of the code in one DC solution needs gmin stepping in the full channel, so the
-        search visits eight codes rather than all 64."""
-        self.set_pins(test=True, trim=trim)
+        A read costs about as much as an operating point of the full channel, so the search visits
+        eight codes rather than all 64."""
+        self.set_pins(test=False, trim=trim)
         reads = {0: self.read_code(0), 63: self.read_code(63)}
         low, high = 0, 63
         if reads[0] == 0 and reads[63] == 1:
@@ -130,13 +142,8 @@ class Channel(Session):
 
     def measure_lsb_ua(self):
         """Test DAC full scale, codes 0 and 63 with TEST high, from the ammeter at the TIA input."""
-        self.set_pins(test=True, tdac=0)
-        self.solve("op")
-        bottom = self.value("i(vforce)")
-        operating = self.value("v(IN)")
-        self.set_pins(tdac=63)
-        self.solve("op")
-        top = self.value("i(vforce)")
+        bottom, operating = self.raise_test(0, "i(vforce)", "v(IN)")
+        top, _ = self.raise_test(63, "i(vforce)", "v(IN)")
         self.set_pins(test=False, tdac=32)
         return (top - bottom) / 63 * 1e6, operating
 
@@ -226,6 +233,7 @@ def main():
     finally:
         for channel in channels:
             channel.close()
+        report_fallbacks(channels)
 
 
 if __name__ == "__main__":

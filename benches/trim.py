@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from session import SimulationError
+from session import SimulationError, report_fallbacks
 from testmode import Channel, production_read
 
 
@@ -31,6 +31,7 @@ def main():
         return 1
     finally:
         channel.close()
+        report_fallbacks([channel])
 
 
 if __name__ == "__main__":

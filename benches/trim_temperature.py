@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from session import SimulationError
+from session import SimulationError, report_fallbacks
 from testmode import LSB_TEMP_C, Channel, production_read
 
 COLD_C = -40.0
@@ -49,6 +49,7 @@ def main():
     finally:
         for channel in channels:
             channel.close()
+        report_fallbacks(channels)
 
 
 if __name__ == "__main__":

@@ -27,7 +27,18 @@ xmip NA GP S GND sg13_hv_nmos w=24u l=1u
 xmin NB GN S GND sg13_hv_nmos w=24u l=1u
 * the tail stays on with MEAN low: a pair switched off leaves its nodes floating and the operating
 * point of the whole channel fails to converge; the discharged integrator holds the sink off
-xmt S VBN GND GND sg13_lv_nmos w=5.68u l=1u
+xmt ST VBN GND GND sg13_lv_nmos w=5.68u l=1u
+* hv cascode on vcas, because s sits near 1.3 v at fast_hot, above the lv device's rating
+xmtc S VCAS ST GND sg13_hv_nmos w=20u l=1u
+
+* keep-alive sinks, about 1 uA on each side: in a dc decision the pair steers its whole tail to one
+* side, and without them the other side's mirrors carry no current and their gates float, which left
+* fresh operating points of the channel unsolved. their difference cancels at int to the matching of
+* the mirrors, and their own mismatch shifts the mean-mode threshold by about 0.02 uA
+xmka KA VBN GND GND sg13_lv_nmos w=1u l=10u
+xmkac NA VCAS KA GND sg13_hv_nmos w=1u l=1u
+xmkb KB VBN GND GND sg13_lv_nmos w=1u l=10u
+xmkbc NB VCAS KB GND sg13_hv_nmos w=1u l=1u
 
 * mirrors, large because their imbalance over the full output current is a threshold error
 xma1 A1 NA VCC VCC sg13_lv_pmos w=30u l=5u

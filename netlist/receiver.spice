@@ -7,7 +7,7 @@ xch VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 * the channel with its four feedback loops and the dac and sink outputs open, for loop-gain
 * probes and current measurements
 .subckt channel VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VS F FB FR FBR TOUT ROUT INR MOUT MINT MGATE
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VS F FB FR FBR TOUT ROUT INR MOUT MINT MGATE selfheat=1
 
 * bias and supply
 xbias VCC GND VT VCAS VCASR VTREF VBN IREFT IREFR CLB CLBR bias
@@ -64,9 +64,9 @@ xcf4 XF GND cap_cmim w=51.6u l=51.6u
 
 * comparator, L0P high for photocurrent into IN
 xin VT GND XF X L0P L0N VBN input_stage
-xl1 VT GND L0P L0N L1P L1N VBN limiter_stage
-xl2 VT GND L1P L1N L2P L2N VBN limiter_stage
-xbuf VT GND L2P L2N DOUTP DOUTN VBN output_buffer
+xl1 VT GND L0P L0N L1P L1N VBN limiter_stage selfheat={selfheat}
+xl2 VT GND L1P L1N L2P L2N VBN limiter_stage selfheat={selfheat}
+xbuf VT GND L2P L2N DOUTP DOUTN VBN output_buffer selfheat={selfheat}
 
 * test and trim dacs
 xtdac VCC GND TOUT TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0 IREFT current_dac
