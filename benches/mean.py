@@ -97,8 +97,14 @@ def threshold(channel):
     photocurrent. The data, as the TIA passes it, comes from the ac response of XF - X at the
     harmonics of the pattern, divided by the DC transimpedance, and the loop settles where the
     integrator current averages to zero over it."""
-    channel.solve("dc ipd {} {} {}".format(*STATIC_SWEEP))
-    table = channel.table("i(vint)", "v(DOUTP)-v(DOUTN)", "v(xdut.xf)-v(xdut.x)")
+    # two sweeps out from the data's mean, where the loop was held, rather than one from the far end
+    low, high, step = STATIC_SWEEP
+    columns = ("i(vint)", "v(DOUTP)-v(DOUTN)", "v(xdut.xf)-v(xdut.x)")
+    channel.solve(f"dc ipd {DATA_MEAN} {low} {-step}")
+    below = channel.table(*columns)
+    channel.solve(f"dc ipd {DATA_MEAN} {high} {step}")
+    above = channel.table(*columns)
+    table = np.vstack([below[::-1], above[1:]])
     current, output, decision, tia = table.T
     np.savetxt(Path(channel.folder) / "static.txt", table, header="light integrator decision tia", comments="")
     transimpedance = np.polyfit(current, tia, 1)[0]

@@ -10,9 +10,6 @@ import numpy as np
 RELTOL = "1e-4"
 # 1 TOhm from every node to ground leaks at most a fraction of a nanoamp
 SHUNT = "1e12"
-# the one fallback: a new session whose operating points skip gmin and source stepping and ramp every
-# source from zero over 40 us instead (tstep, tstop, ramp), as the channel powers up with its pins set
-FALLBACK_RAMP = "50n 50u 40u"
 VT_RANGE = (1.9, 2.3)
 VT_TOLERANCE = 0.01
 MARKER = "@@done@@"
@@ -42,9 +39,13 @@ def corner_header(folder, name, temp_c=None):
 class Session:
     """A deck in one ngspice process, with its DC sources kept across restarts.
 
-    Every op and every first dc point starts from scratch. An analysis that fails, or that lands in
-    a false state with VT off the session's first solution, is run once more in a new session on the
-    fallback ramp, and the session counts those analyses."""
+    Every op and every first dc point starts from scratch, but not from a clean circuit: a replay of
+    the testmode session at tt, whose threshold sweep after eight test-mode reads settled with VT at
+    2.29 V, gave the same false state, and with a reset of the circuit before the sweep it gave VT
+    at 2.0877 V as a new process does. So every analysis starts from a reset circuit with the
+    sources set again. The one fallback is a new process: an analysis that fails, or lands in a false
+    state with VT off the session's first solution, is run once more there, and the session counts
+    those analyses."""
 
     def __init__(self, folder, name, deck, probe="v(VT)"):
         self.folder = Path(folder)
@@ -58,26 +59,30 @@ class Session:
         self.ac_sources = {}
         self.resistors = {}
         self.process = None
-        self.ramped = False
         self.vt = None
         self.analyses = 0
         self.fallbacks = []
         self.start()
 
-    def start(self, ramp=False):
+    def start(self):
         """A new ngspice session on the same deck, with the sources as they were last set."""
         self.stop()
-        self.ramped = ramp
-        self.log.write(f"# new session{', fallback ramp ' + FALLBACK_RAMP if ramp else ''}\n")
+        self.log.write("# new session\n")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.command("set num_threads=1")
         self.command("set wr_singlescale")
+        self.settings()
+
+    def reset(self):
+        """The circuit as parsed, with the options and the sources as they were last set."""
+        self.command("reset")
+        self.settings()
+
+    def settings(self):
         self.command(f"option reltol={RELTOL}")
         self.command(f"option rshunt={SHUNT}")
-        if ramp:
-            self.command(f"optran 1 0 0 {FALLBACK_RAMP}")
         for source, value in self.sources.items():
             self.command(f"alter {source} dc={value}")
         for source, value in self.ac_sources.items():
@@ -120,8 +125,9 @@ class Session:
             return f"VT from {low:.4f} to {high:.4f} V against {self.vt:.4f} V"
         return None
 
-    def attempt(self, analysis, op_first, check_after):
-        """One try of the analysis, with VT checked after an op put first or after the analysis."""
+    def attempt(self, analysis, op_first, check_after, settled=False):
+        """One try of the analysis, with VT checked after an op put first or after the analysis, over
+        the whole analysis or at its last point."""
         try:
             if op_first:
                 self.command("op")
@@ -129,29 +135,33 @@ class Session:
                 if fault:
                     return fault
             self.command(analysis)
+            if check_after and settled:
+                self.command(f"let last = length({self.probe}) - 1")
+                end = self.value(f"{self.probe}[last]")
+                return self.check_vt(end, end)
             if check_after:
                 return self.check_vt(self.value(f"vecmin({self.probe})"), self.value(f"vecmax({self.probe})"))
         except SimulationError as error:
             return str(error)
         return None
 
-    def run(self, analysis, own_op):
+    def run(self, analysis, own_op, settled=False):
         self.analyses += 1
-        if self.ramped:
-            self.start()
-        fault = self.attempt(analysis, False, not own_op)
+        self.reset()
+        fault = self.attempt(analysis, False, not own_op, settled)
         if fault is None:
             return
         self.fallbacks.append(analysis)
-        self.start(ramp=True)
-        second = self.attempt(analysis, own_op, not own_op)
+        self.start()
+        second = self.attempt(analysis, own_op, not own_op, settled)
         if second is not None:
-            raise SimulationError(f"'{analysis}' found no valid solution: {fault}; on the fallback ramp: {second}")
-        print(f"'{analysis}' needed the fallback ramp: {fault}")
+            raise SimulationError(f"'{analysis}' found no valid solution: {fault}; in a new session: {second}")
+        print(f"'{analysis}' needed the fallback, a new session: {fault}")
 
-    def solve(self, analysis):
-        """An op or dc analysis, whose solution must hold VT where the session found it first."""
-        self.run(analysis, own_op=False)
+    def solve(self, analysis, settled=False):
+        """An op, dc or tran analysis, whose solution must hold VT where the session found it first,
+        at its last point where settled."""
+        self.run(analysis, own_op=False, settled=settled)
 
     def analyse(self, analysis):
         """An ac or noise analysis, which solves its own operating point; on the fallback an op
@@ -213,7 +223,7 @@ def report_fallbacks(sessions):
     """How many analyses of the testbench needed the fallback, as a figure of its own."""
     analyses = sum(session.analyses for session in sessions)
     fallbacks = sum(len(session.fallbacks) for session in sessions)
-    print(f"{fallbacks} of {analyses} analyses needed the fallback ramp")
+    print(f"{fallbacks} of {analyses} analyses needed the fallback")
     print(f"fallbacks = {fallbacks}")
 
 

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from session import Session, SimulationError, corner_header, report_fallbacks, zero_crossing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +18,9 @@ COARSE_STEP_UA = 0.25
 FINE_SPAN_UA = 0.3
 FINE_STEP_UA = 0.01
 MAX_READS = 3
-TEST_STEPS = 33
+READ_STEP = "1n"
+READ_TIME = "300n"
+READ_MAX_STEP = "5n"
 
 DECK = """\
 test mode of the channel, driven by a tester script
@@ -35,7 +39,8 @@ ipd VPD PDA dc 0 ac 0
 vforce TOUT IN 0
 
 * pins through 1 kohm, codes set from one source each
-vtest TESTS GND 0
+* test mode rises 5 ns into a read, from the parked state that the read's operating point solves
+vtest TESTS GND dc 0 pwl(0 0 5n 0 10n {{vdd}})
 rtest TESTS TEST 1k
 vmean MEANS GND 0
 rmean MEANS MEAN 1k
@@ -96,8 +101,13 @@ class Channel(Session):
     def true_threshold_ua(self, trim):
         """Photocurrent at which DOUTP - DOUTN changes sign, with TEST low."""
         self.set_pins(test=False, tdac=32, trim=trim)
-        current, output = self.sweep("ipd", -SWEEP_UA * 1e-6, SWEEP_UA * 1e-6, COARSE_STEP_UA * 1e-6,
-                                     "v(DOUTP)-v(DOUTN)")
+
+        # coarse, in two sweeps out from the dark, because at fast_cold with TRIM 17 an operating
+        # point from scratch at -14 uA failed every stepping method while the dark one solved at once
+        below = self.sweep("ipd", 0, -SWEEP_UA * 1e-6, -COARSE_STEP_UA * 1e-6, "v(DOUTP)-v(DOUTN)")
+        above = self.sweep("ipd", 0, SWEEP_UA * 1e-6, COARSE_STEP_UA * 1e-6, "v(DOUTP)-v(DOUTN)")
+        current = np.concatenate([below[0][::-1], above[0][1:]])
+        output = np.concatenate([below[1][::-1], above[1][1:]])
         centre = zero_crossing(current, output)
         low, high = centre - FINE_SPAN_UA * 1e-6, centre + FINE_SPAN_UA * 1e-6
         current, output = self.sweep("ipd", low, high, FINE_STEP_UA * 1e-6, "v(DOUTP)-v(DOUTN)")
@@ -105,17 +115,17 @@ class Channel(Session):
         return zero_crossing(current, output) * 1e6
 
     def raise_test(self, code, *expressions):
-        """The expressions at the end of a DC sweep of TEST from low to high with the test DAC at code.
+        """The expressions at the end of a transient in which TEST rises with the test DAC at code.
 
         A fresh operating point with the test DAC sourcing into IN failed every stepping method at
-        high codes, while the same code with TEST low, its output parked, solved at once. So each read
-        starts parked and raises the pin, and every point of the sweep starts from the one before."""
+        high codes, and a DC sweep of TEST lost its continuation where the enable inverter switches,
+        while the same code with TEST low, the DAC output parked, solved at once. So each read starts
+        parked and raises the pin, as a tester does, and the time step follows the switching. In a
+        replay at tt the current at code 63 stayed within 0.15 % of its DC value from 300 ns to 2 us."""
         self.set_pins(test=False, tdac=code)
-        self.solve(f"dc vtest 0 {self.vdd} {self.vdd / TEST_STEPS}")
-        table = self.table(*expressions)
-        if abs(table[-1, 0] - self.vdd) > 1e-6:
-            raise SimulationError(f"the TEST sweep ends at {table[-1, 0]:.4f} V, not at {self.vdd:g} V")
-        return table[-1, 1:]
+        self.solve(f"tran {READ_STEP} {READ_TIME} 0 {READ_MAX_STEP}", settled=True)
+        self.command(f"let last = length({self.probe}) - 1")
+        return [self.value(f"({expression})[last]") for expression in expressions]
 
     def read_code(self, code):
         return int(self.raise_test(code, "v(DOUTP)-v(DOUTN)")[0] > 0)

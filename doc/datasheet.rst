@@ -275,6 +275,28 @@ VCAS    1.574
 
 The supply current in the same run is 15.8 mA. X is the collector of the cascode Q2 at two Vbe above ground, and it drives input_stage directly. F, the follower emitter, drives nothing but Rf.
 
+LV device voltages
+------------------
+
+The LV MOS devices are rated for 1.2 V. Each sits where VT or an HV cascode keeps its drain low, and the table gives the largest drain-source voltage of each group in the dark with MEAN low and high, from DC operating points of the testmode deck at tt and at fast_hot (3.6 V, 105 C) on the files of commit fe22690 (scratch runs). The Vce of every npn13G2 is a row of its own (Results).
+
+=================================================  ==========  ===========
+Device                                             tt (V)      fast_hot (V)
+=================================================  ==========  ===========
+limiter_stage tails                                1.11        1.15
+output_buffer tail                                 1.06        1.09
+input_stage tail                                   0.85        0.79
+TIA follower sinks                                 0.83        0.76
+regulator tail                                     1.02        1.05
+mean_loop transconductor tail, below its cascode   0.58        0.49
+mean_loop bias and keep-alive sinks                0.70        0.62
+mean_loop RSSI amplifier tail                      1.15        1.19
+mean_loop LV PMOS mirrors, source-drain            0.63        0.97
+VBN diode                                          0.46        0.47
+=================================================  ==========  ===========
+
+The transconductor's pair sits with its common source near 1.0 V, and its tail reaches it through an HV cascode on VCAS (mean_loop), as the cell's bias branches do.
+
 Q1 collector current
 --------------------
 
@@ -478,7 +500,7 @@ Known limits
 - The largest Vce over the DC sweeps to +1 mA is 1.460 V at slow_hot, and 1.467 V through start-up and MEAN falling under light, 0.03 to 0.04 V below the limit (sign-off run of commit b0e2ecc).
 - In mean mode, plain PRBS7 puts the threshold up to 0.553 uA above the mean photocurrent on one of the 30 trimmed samples, because of its disparity of one bit a period. Balanced data stays within 0.23 uA.
 - mean_loop, limiter_stage, output_buffer and current_dac are schematics with estimated wire loads. They are not drawn yet.
-- The operating point of the whole channel from scratch is found by gmin stepping only on some attempts, at some tolerances. The test-mode, trim, model and mean testbenches therefore retry in new ngspice sessions at other tolerances (see Design failures, section Mean-cancellation loop), and the cause of the sensitivity was not found.
+- The testbenches that decide at DC run the limiter_stage and output_buffer pairs without self-heating, because near balance the buffer pair's electrothermal gain drove ngspice's operating point from scratch into a NaN. Both devices of a pair carry the same current at the decision point, so the threshold is unchanged. Every transient keeps self-heating (see Design failures, section Operating points from scratch).
 - The model's comparator term is the input_stage alone. The limiter stages' noise, divided by the input stage's gain of about 5, is left out, and so are the cascode, the follower and the bias cells. With them left out the model stays within 0.6 to 2.9 % of .noise (sign-off run of commit 3be5eae).
 - The photodiode is the specification's bench model (0.25 pF with 20 Ohm). A larger photodiode raises C_T and with it the noise and the loss of bandwidth shown under Connecting the receiver.
 - Current density is not checked by signoff. The tables above were computed from the drawn widths and the fast_hot currents.

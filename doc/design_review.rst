@@ -183,3 +183,48 @@ The drawn tia and input_stage were read from their scripts, built, extracted wit
      - serious
      - Mean-mode transients start with the light at its mean, the mean-mode overload and its Vce scan share one run, acquisition runs in CI as a DC light step with coarse time steps, and acquisition with data is the record ``make acquisition``.
      - the CI wall time given with each landing
+
+Review of the mean-cancellation mode as built
+---------------------------------------------
+
+The landed channel with mean_loop, the follower clamp and their testbenches was read from the project and worked through by arithmetic, and failing operating points were replayed from the decks that the sign-off run wrote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Mismatch sample 22's test-mode op at tt (TEST high, TDAC 45, TRIM 16, MEAN low, no light) failed every stepping method after a self-heating NaN, and solved with ``selft=0`` on the six CML devices. The session's twelve attempts cost about 50 s each, lost the sample in CI and took CI to 46 minutes.
+     - serious
+     - Three causes, each found in replays (Design failures, section Operating points from scratch). The output_buffer pair near balance has an electrothermal loop gain of about 0.6, so the DC testbenches run the CML pairs without self-heating, which leaves the threshold where it is because both devices of a pair sit at the same temperature there. A fresh op with the test DAC sourcing its large codes failed apart from self-heating, so each test-mode read raises TEST in a transient from the parked DAC. State left by earlier analyses steered later ops into false states, so the session resets the circuit before each analysis. One fallback, a new ngspice process, is left.
+     - the fallback count that every command testbench prints, zero in the CI run; the mean testbench run twice at tt with 30 samples
+   * - R25
+     - The loop balances time high against time low, so a mark density off by dm moves the threshold by about 4.4 to 6.3 dm Ipp, and scrambled data over a loop time constant of 0.2 to 0.5 us wanders by about 5 % of Ipp.
+     - serious
+     - A loop model and a slower tracking gear after acquisition.
+     - open, with the tracking gear and the loop model, which are not built yet
+   * - R26
+     - Within a run of identical bits the integrator takes the whole tail, 0.037 uA of sink current a bit at 10 uA, so a run of 31 at 5 uA pp moves the threshold by about 23 % of the half amplitude.
+     - serious
+     - Less integrator current while tracking.
+     - open, with the tracking gear
+   * - R27
+     - With data the integrator takes only the duty imbalance, so acquisition with data is several times slower than the DC step that the acquisition row measures.
+     - serious
+     - Acquisition with data measured to the data's own settled point.
+     - ``make acquisition`` at 20 and 500 uA pp for 20 us, in the datasheet
+   * - R28
+     - prbs_mean and prbs_mean_overload started with the light at its mean, where the operating point puts the sink at the DC balance, so their eyes equalled the balanced eyes and the rows could only catch a DC fault.
+     - misleading
+     - R28_FIX
+     - R28_COVER
+   * - R29
+     - The transconductor's LV NMOS tail had its drain on the pair's common source, near 1 V.
+     - minor
+     - An HV cascode on VCAS above the LV tail, as in the cell's bias branches. The LV drain sits at 0.49 V at fast_hot and 0.58 V at tt.
+     - the device-voltage table in the datasheet (DC operating point at tt and fast_hot)
