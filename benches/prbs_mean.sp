@@ -1,8 +1,35 @@
-* receiver channel in mean-cancellation mode, unipolar prbs7 from 0 to 20 uA at 5 gb/s
+* receiver channel in mean-cancellation mode, unipolar prbs7 at 5 gb/s from the data's own settled point
 .include netlist/receiver.spice
-* the light starts at its mean, so that the operating point settles the loop there
-.param tbit=200p tedge=25p ipk=10u imean=10u
+.include benches/prbs7_photo.inc
+.param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
+.csparam tbit={tbit}
 vvcc VCC GND {vdd}
+
+* photodiode; istart adds to the light at the operating point only, so that the loop starts where
+* the data settles it rather than at the dc balance
+cpd PDA VPD 0.25p
+rpd PDA IN 20
+istart VPD PDA pwl(0 {istart} {tedge} 0)
+vsink MOUT IN 0
+
+.include benches/idle_pins.inc
 .include benches/mean_on.inc
-.include benches/prbs_run.inc
+.include benches/cdr_load.inc
+
+xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
+
+.options method=gear reltol=1e-4
+.save v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink)
+.tran 2p {tstop} 0 {tmax}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata prbs_wave.txt v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink)
+echo "tbit $&tbit" > prbs_info.txt
+echo "lead $&prbs_lead" >> prbs_info.txt
+echo "bits $&prbs_bits" >> prbs_info.txt
+.endc
 .end

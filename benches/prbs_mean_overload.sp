@@ -1,16 +1,16 @@
-* receiver channel in mean-cancellation mode, unipolar prbs7 from 0 to 500 uA at 5 gb/s, with the vce scan
+* receiver channel in mean-cancellation mode, unipolar prbs7 at 5 gb/s and 500 uA from the data's own settled point, with the vce scan
 .include netlist/receiver.spice
-* the light starts at its mean, so that the operating point settles the loop there
-.param tbit=200p tedge=25p ipk=250u imean=250u
 .include benches/prbs7_photo.inc
 .param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
 .csparam tbit={tbit}
-.csparam imean={imean}
+.csparam light0={imean+istart}
 vvcc VCC GND {vdd}
 
-* photodiode
+* photodiode; istart adds to the light at the operating point only, so that the loop starts where
+* the data settles it rather than at the dc balance
 cpd PDA VPD 0.25p
 rpd PDA IN 20
+istart VPD PDA pwl(0 {istart} {tedge} 0)
 
 * takes back the light beyond the sink current plus 5 uA, which keeps the tia out of overload
 * while the operating point is searched; it follows the sink through a 1 us low pass, so the
@@ -19,7 +19,7 @@ vsink MOUT IN 0
 bsense SINKR GND v = max(-i(vsink), 0)*1e6
 rsense SINKR SINKF 1k
 csense SINKF GND 1n
-bhelp PDA VPD i = max(0, {imean} - v(SINKF)*1e-6 - 5u)
+bhelp PDA VPD i = max(0, {imean+istart} - v(SINKF)*1e-6 - 5u)
 
 .include benches/idle_pins.inc
 .include benches/mean_on.inc
@@ -28,17 +28,18 @@ bhelp PDA VPD i = max(0, {imean} - v(SINKF)*1e-6 - 5u)
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
 
-* every node is kept for the vce scan; steps of at most 5 ps, as in the other prbs testbenches,
-* resolve the 25 ps edges
+* the testbench adds every npn13G2 collector and emitter for the vce scan
+.save v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink) v(sinkf)
 .options method=gear reltol=1e-4 interp
-.tran 5p {tstop} 0 5p
+.tran 5p {tstop} 0 {tmax}
+
 .control
 set filetype=binary
 run
-let helper_ua = vecmax(imean*1e6 - 5 - v(sinkf))
+let helper_ua = vecmax(light0*1e6 - 5 - v(sinkf))
 set wr_singlescale
 set wr_vecnames
-wrdata prbs_wave.txt v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc)
+wrdata prbs_wave.txt v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink)
 echo "tbit $&tbit" > prbs_info.txt
 echo "lead $&prbs_lead" >> prbs_info.txt
 echo "bits $&prbs_bits" >> prbs_info.txt

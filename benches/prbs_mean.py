@@ -1,0 +1,180 @@
+"""Mean-mode PRBS7 transient of the channel, started with the loop where the data settles it.
+
+The start light comes from a static calculation at the same corner, with the CML pairs run without
+self-heating: the integrator current against DC light with the loop held, averaged over the data
+waveform that the TIA passes. The transient then runs with self-heating on."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mean import CLOSED, HARMONICS, MEAN_PARTS, OPEN, TBIT, TEDGE
+from session import SimulationError, report_fallbacks
+from testmode import Channel
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from perlane import eye, mean_overload, meanloop, meanstart, model  # noqa: E402
+from perlane.prbs import PERIOD, prbs7  # noqa: E402
+
+# static sweep step as a fraction of the peak-to-peak amplitude
+STEP_FRACTION = 0.02
+# light steps from dark to the data's mean with the loop closed
+RAISE_STEPS = 5
+# the transimpedance is fitted over this fraction of the half amplitude about the mean
+SLOPE_FRACTION = 0.1
+# largest transient step, which resolves the 25 ps edges
+TMAX = 5e-12
+
+
+def hold_loop(channel, mean):
+    """Raise the light to the data's mean with the loop closed, then hold the sink gate and the integrator there."""
+    channel.solve(f"dc ipd 0 {mean} {mean / RAISE_STEPS}")
+    light, gate, sink = channel.table("v(MINT)", "i(vsink)")[-1]
+    if abs(light - mean) > 1e-3 * mean:
+        raise SimulationError(f"the light sweep ends at {light:.4g} A, not at {mean:.4g} A")
+    channel.alter("ipd", mean)
+    channel.alter("vhold", gate)
+    channel.alter_resistor("rlink", OPEN)
+    channel.alter_resistor("rgate", CLOSED)
+    channel.alter_resistor("rint", CLOSED)
+    print(f"loop closed at {mean * 1e6:.4f} uA of light with the sink at {-sink * 1e6:.4f} uA, gate held at {gate:.5f} V")
+
+
+def data_wave(channel, mean, amplitude, bits):
+    """The data about its mean as the TIA passes it, from the ac response of XF - X at the pattern's harmonics."""
+    half = SLOPE_FRACTION * amplitude
+    channel.solve(f"dc ipd {mean - half} {mean + half} {half}")
+    table = channel.table("v(xdut.xf)-v(xdut.x)")
+    transimpedance = np.polyfit(table[:, 0], table[:, 1], 1)[0]
+    if transimpedance <= 0:
+        raise SimulationError(f"XF - X falls with the photocurrent ({transimpedance:.4g} Ohm)")
+
+    fundamental = 1 / (len(bits) * TBIT)
+    channel.alter_ac("ipd", 1)
+    channel.analyse(f"ac lin {HARMONICS} {fundamental} {HARMONICS * fundamental}")
+    response = channel.table("real(v(xdut.xf)-v(xdut.x))", "imag(v(xdut.xf)-v(xdut.x))")
+    channel.alter_ac("ipd", 0)
+    transfer = (response[:, 1] + 1j * response[:, 2]) / transimpedance
+    wave = model.periodic_wave(response[:, 0], transfer, bits, TBIT, TEDGE, amplitude)
+    np.savetxt(Path(channel.folder) / "wave.txt", wave, header="light", comments="")
+    print(f"transimpedance {transimpedance:.2f} Ohm, data at the TIA from {wave.min() * 1e6:+.3f} to "
+          f"{wave.max() * 1e6:+.3f} uA about its mean")
+    return wave
+
+
+def static_sweep(channel, mean, wave, amplitude):
+    """Integrator current and decision against DC light over the whole waveform, swept outward from the mean."""
+    step = STEP_FRACTION * 2 * amplitude
+    low, high = meanstart.sweep_span(mean, wave, amplitude, step)
+    expressions = ("i(vint)", "v(DOUTP)-v(DOUTN)")
+    channel.solve(f"dc ipd {mean} {high} {step}")
+    rising = channel.table(*expressions)
+    channel.solve(f"dc ipd {mean} {low} {-step}")
+    falling = channel.table(*expressions)
+    table = meanstart.merged_sweep(rising, falling)
+    np.savetxt(Path(channel.folder) / "static.txt", table, header="light integrator decision", comments="")
+    print(f"static sweep from {table[0, 0] * 1e6:.3f} to {table[-1, 0] * 1e6:.3f} uA in {table.shape[0]} points")
+    return table
+
+
+def start_light(folder, midpoint, amplitude):
+    """Light at the operating point, less the levels' midpoint, that starts the loop where the data settles it."""
+    bits = prbs7(PERIOD)
+    mean = midpoint + amplitude * (2 * np.mean(bits) - 1)
+    channel = Channel(folder, "static", None, MEAN_PARTS)
+    try:
+        channel.set_pins(mean=True)
+        hold_loop(channel, mean)
+        wave = data_wave(channel, mean, amplitude, bits)
+        current, output, decision = static_sweep(channel, mean, wave, amplitude).T
+        offset = meanstart.start_offset(current, output, wave, bits, amplitude)
+        threshold = meanloop.crossing(current, decision, "DOUTP - DOUTN") - meanloop.balance(current, output, wave)
+        print(f"plain PRBS7 settles the threshold {threshold * 1e6:+.4f} uA from the data's mean; "
+              f"start light {offset * 1e6:+.4f} uA from the levels' midpoint")
+    finally:
+        channel.close()
+        report_fallbacks([channel])
+    return offset
+
+
+def run_deck(folder, template, midpoint, amplitude, offset, vce_scan):
+    """The transient deck in the run folder, with the corner's header and the start light."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = Path(template).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if match and not Path(match[1]).is_absolute():
+            line = f".include {ROOT / match[1]}"
+        body.append(line)
+    deck = [lines[0], f".include {header}", f".include {netlist}",
+            f".param tbit={TBIT:g} tedge={TEDGE:g} tmax={TMAX:g}",
+            f".param ipk={amplitude:.6e} imean={midpoint:.6e} istart={offset:.6e}"] + body
+    path = Path(folder) / "run.sp"
+    path.write_text("\n".join(deck) + "\n")
+    if vce_scan:
+        nets = meanstart.scanned_nets(path, ROOT)
+        saves = [f".save v({net})" for net in nets]
+        end = deck.index(".end")
+        path.write_text("\n".join(deck[:end] + saves + deck[end:]) + "\n")
+        print(f"{len(nets)} collector and emitter nets saved for the Vce scan")
+    return path
+
+
+def transient(folder, deck):
+    log = Path(folder) / "transient.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("circuit:"):
+            continue
+        if "error" in lowered or "aborted" in lowered or "too small" in lowered:
+            raise SimulationError(f"ngspice: {line} (see {log.name})")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} (see {log.name})")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck", help="transient deck, which takes tbit, tedge, tmax, ipk, imean and istart")
+    parser.add_argument("peak_to_peak", type=float, help="unipolar light from 0 to this, in A")
+    parser.add_argument("--vce", action="store_true", help="keep every npn13G2 terminal for the Vce scan")
+    args = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    amplitude = midpoint = args.peak_to_peak / 2
+    try:
+        offset = start_light(folder, midpoint, amplitude)
+        deck = run_deck(folder, ROOT / args.deck, midpoint, amplitude, offset, args.vce)
+        transient(folder, deck)
+        if args.vce:
+            figures = mean_overload.measure(folder, ROOT)
+        else:
+            figures = eye.measure(folder, "xdut.")
+        columns = eye.read_wave(folder / "prbs_wave.txt")
+        tbit, lead, bits = eye.read_info(folder / "prbs_info.txt")
+        first, last = meanstart.sink_drift(columns["time"], -eye.column(columns, "i(vsink)"), tbit, lead,
+                                           bits, PERIOD)
+    except (SimulationError, meanloop.DataError, model.ModelError, eye.DataError) as error:
+        print(f"prbs_mean: {error}", file=sys.stderr)
+        return 1
+    print(f"sink over the first period {first * 1e6:.4f} uA, over the last {last * 1e6:.4f} uA")
+    print(f"start_ua = {offset * 1e6:.5f}")
+    print(f"sink_drift_ua = {(last - first) * 1e6:.5f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
