@@ -1,8 +1,4 @@
-"""Mean-mode PRBS7 transient of the channel, started with the loop where the data settles it.
-
-The start light comes from a static calculation at the same corner, with the CML pairs run without
-self-heating: the integrator current against DC light with the loop held, averaged over the data
-waveform that the TIA passes. The transient then runs with self-heating on."""
+"""Mean-mode PRBS7 transient of the channel, started with the loop where the data settles it."""
 
 import argparse
 import os
@@ -23,14 +19,16 @@ sys.path.insert(0, str(ROOT))
 from perlane import eye, mean_overload, meanloop, meanstart, model  # noqa: E402
 from perlane.prbs import PERIOD, prbs7  # noqa: E402
 
-# static sweep step as a fraction of the peak-to-peak amplitude
-STEP_FRACTION = 0.02
+# static sweep steps: fine across the decision, whose integrator current turns over within about
+# 2 uA of the mean, and a fraction of the peak-to-peak amplitude beyond
+FINE_SPAN = 8e-6
+FINE_STEP = 0.25e-6
+FINE_FRACTION = 0.02
+COARSE_FRACTION = 0.04
 # light steps from dark to the data's mean with the loop closed
 RAISE_STEPS = 5
 # the transimpedance is fitted over this fraction of the half amplitude about the mean
 SLOPE_FRACTION = 0.1
-# largest transient step, which resolves the 25 ps edges
-TMAX = 5e-12
 
 
 def hold_loop(channel, mean):
@@ -70,17 +68,22 @@ def data_wave(channel, mean, amplitude, bits):
 
 
 def static_sweep(channel, mean, wave, amplitude):
-    """Integrator current and decision against DC light over the whole waveform, swept outward from the mean."""
-    step = STEP_FRACTION * 2 * amplitude
-    low, high = meanstart.sweep_span(mean, wave, amplitude, step)
+    """Integrator current and decision against DC light over the whole waveform with the loop held at mean."""
+    coarse = COARSE_FRACTION * 2 * amplitude
+    fine = min(FINE_STEP, FINE_FRACTION * 2 * amplitude)
+    low, high = meanstart.sweep_span(mean, wave, amplitude, coarse)
+    below = np.floor(min(FINE_SPAN, mean - low) / fine + 1e-9)
+    above = np.floor(min(FINE_SPAN, high - mean) / fine + 1e-9)
     expressions = ("i(vint)", "v(DOUTP)-v(DOUTN)")
-    channel.solve(f"dc ipd {mean} {high} {step}")
-    rising = channel.table(*expressions)
-    channel.solve(f"dc ipd {mean} {low} {-step}")
-    falling = channel.table(*expressions)
-    table = meanstart.merged_sweep(rising, falling)
+    tables = []
+    for start, stop, step in ((mean - below * fine, mean + above * fine, fine), (mean, high, coarse),
+                              (mean, low, -coarse)):
+        channel.solve(f"dc ipd {start} {stop} {step}")
+        tables.append(channel.table(*expressions))
+    table = meanstart.merged_sweep(*tables)
     np.savetxt(Path(channel.folder) / "static.txt", table, header="light integrator decision", comments="")
-    print(f"static sweep from {table[0, 0] * 1e6:.3f} to {table[-1, 0] * 1e6:.3f} uA in {table.shape[0]} points")
+    print(f"static sweep from {table[0, 0] * 1e6:.3f} to {table[-1, 0] * 1e6:.3f} uA in {table.shape[0]} points, "
+          f"{fine * 1e6:.3g} uA apart within {FINE_SPAN * 1e6:g} uA of the mean")
     return table
 
 
@@ -115,16 +118,14 @@ def run_deck(folder, template, midpoint, amplitude, offset, vce_scan):
         if match and not Path(match[1]).is_absolute():
             line = f".include {ROOT / match[1]}"
         body.append(line)
-    deck = [lines[0], f".include {header}", f".include {netlist}",
-            f".param tbit={TBIT:g} tedge={TEDGE:g} tmax={TMAX:g}",
-            f".param ipk={amplitude:.6e} imean={midpoint:.6e} istart={offset:.6e}"] + body
+    head = [lines[0], f".include {header}", f".include {netlist}", f".param tbit={TBIT:g} tedge={TEDGE:g}",
+            f".param ipk={amplitude:.6e} imean={midpoint:.6e} istart={offset:.6e}"]
     path = Path(folder) / "run.sp"
-    path.write_text("\n".join(deck) + "\n")
+    path.write_text("\n".join(head + body) + "\n")
     if vce_scan:
         nets = meanstart.scanned_nets(path, ROOT)
         saves = [f".save v({net})" for net in nets]
-        end = deck.index(".end")
-        path.write_text("\n".join(deck[:end] + saves + deck[end:]) + "\n")
+        path.write_text("\n".join(head + saves + body) + "\n")
         print(f"{len(nets)} collector and emitter nets saved for the Vce scan")
     return path
 
@@ -146,7 +147,7 @@ def transient(folder, deck):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("deck", help="transient deck, which takes tbit, tedge, tmax, ipk, imean and istart")
+    parser.add_argument("deck", help="transient deck, which takes tbit, tedge, ipk, imean and istart")
     parser.add_argument("peak_to_peak", type=float, help="unipolar light from 0 to this, in A")
     parser.add_argument("--vce", action="store_true", help="keep every npn13G2 terminal for the Vce scan")
     args = parser.parse_args()

@@ -1,4 +1,5 @@
 * receiver channel in mean-cancellation mode, unipolar prbs7 at 5 gb/s and 500 uA from the data's own settled point, with the vce scan
+* tbit, tedge, ipk, imean and istart come from benches/prbs_mean.py
 .include netlist/receiver.spice
 .include benches/prbs7_photo.inc
 .param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
@@ -6,8 +7,8 @@
 .csparam light0={imean+istart}
 vvcc VCC GND {vdd}
 
-* photodiode; istart adds to the light at the operating point only, so that the loop starts where
-* the data settles it rather than at the dc balance
+* photodiode, with istart added to the light at the operating point only, so that the loop starts
+* where the data settles it rather than at the dc balance
 cpd PDA VPD 0.25p
 rpd PDA IN 20
 istart VPD PDA pwl(0 {istart} {tedge} 0)
@@ -28,10 +29,11 @@ bhelp PDA VPD i = max(0, {imean+istart} - v(SINKF)*1e-6 - 5u)
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
 
-* the testbench adds every npn13G2 collector and emitter for the vce scan
+* the testbench saves every npn13G2 collector and emitter for the vce scan, and steps of at
+* most 5 ps are kept because 10 ps read the largest vce 4 mV low
 .save v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink) v(sinkf)
 .options method=gear reltol=1e-4 interp
-.tran 5p {tstop} 0 {tmax}
+.tran 5p {tstop} 0 5p
 
 .control
 set filetype=binary

@@ -38,17 +38,28 @@ def sweep_span(centre, wave, amplitude, step):
     return centre - below * step, centre + above * step
 
 
-def merged_sweep(*tables):
+def merged_sweep(*tables, tolerance=1e-6):
     """Rows of several DC sweeps of one source, in either direction, as one rising sweep.
 
-    Where two sweeps hold the same point, the first table's row is kept."""
+    Points closer than tolerance times the whole span count as one, and the earlier table's row is kept."""
     if not tables:
         raise meanloop.DataError("no sweep to merge")
-    rows = np.vstack([np.asarray(table, dtype=float) for table in tables])
-    if rows.ndim != 2 or rows.shape[1] < 2:
-        raise meanloop.DataError("a sweep needs a scale and at least one column")
-    _, first = np.unique(rows[:, 0], return_index=True)
-    return rows[first]
+    tables = [np.asarray(table, dtype=float) for table in tables]
+    if any(table.ndim != 2 or table.shape[1] < 2 or table.shape[1] != tables[0].shape[1] for table in tables):
+        raise meanloop.DataError("every sweep needs the same columns, a scale first")
+    rows = np.vstack(tables)
+    if not np.all(np.isfinite(rows)):
+        raise meanloop.DataError("a value is not finite")
+    order = np.argsort(rows[:, 0], kind="stable")
+    rows = rows[order]
+    gap = tolerance * (rows[-1, 0] - rows[0, 0])
+    kept = [0]
+    for index in range(1, rows.shape[0]):
+        if rows[index, 0] - rows[kept[-1], 0] > gap:
+            kept.append(index)
+        elif order[index] < order[kept[-1]]:
+            kept[-1] = index
+    return rows[kept]
 
 
 def sink_drift(time, sink, tbit, lead, bits, period):

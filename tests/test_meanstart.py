@@ -72,9 +72,20 @@ def test_sweeps_in_both_directions_merge_rising():
     assert merged[:, 1].tolist() == [-1.0, 0.0, 1.0, 2.0, 3.0]
 
 
-def test_merge_needs_a_sweep():
+def test_merge_keeps_one_of_two_nearly_equal_points():
+    first = np.array([[0.0, 1.0], [1.0, 2.0]])
+    second = np.array([[1.0 + 1e-12, 7.0], [2.0, 3.0]])
+    for tables, value in (((first, second), 2.0), ((second, first), 7.0)):
+        merged = meanstart.merged_sweep(*tables)
+        assert merged[:, 0].tolist() == pytest.approx([0.0, 1.0, 2.0])
+        assert merged[1, 1] == value
+
+
+@pytest.mark.parametrize("tables", [(), (np.array([1.0, 2.0]),), (np.ones((3, 2)), np.ones((3, 3))),
+                                    (np.array([[0.0, np.nan], [1.0, 2.0]]),)])
+def test_merge_refuses_garbled_sweeps(tables):
     with pytest.raises(meanloop.DataError):
-        meanstart.merged_sweep()
+        meanstart.merged_sweep(*tables)
 
 
 def ramp_run(slope, bits=2 * PERIOD, ripple=0.0):
