@@ -31,18 +31,26 @@ RAISE_STEPS = 5
 SLOPE_FRACTION = 0.1
 
 
-def hold_loop(channel, mean):
-    """Raise the light to the data's mean with the loop closed, then hold the sink gate and the integrator there."""
+def hold_loop(channel, mean, gate=None):
+    """Raise the light to the data's mean with the loop closed, then hold the sink gate and the integrator.
+
+    They are held where the loop settled, or at gate when given. Returns the held voltage."""
+    channel.alter_resistor("rlink", CLOSED)
+    channel.alter_resistor("rgate", OPEN)
+    channel.alter_resistor("rint", OPEN)
     channel.solve(f"dc ipd 0 {mean} {mean / RAISE_STEPS}")
-    light, gate, sink = channel.table("v(MINT)", "i(vsink)")[-1]
+    light, settled, sink = channel.table("v(MINT)", "i(vsink)")[-1]
     if abs(light - mean) > 1e-3 * mean:
         raise SimulationError(f"the light sweep ends at {light:.4g} A, not at {mean:.4g} A")
+    held = settled if gate is None else gate
     channel.alter("ipd", mean)
-    channel.alter("vhold", gate)
+    channel.alter("vhold", held)
     channel.alter_resistor("rlink", OPEN)
     channel.alter_resistor("rgate", CLOSED)
     channel.alter_resistor("rint", CLOSED)
-    print(f"loop closed at {mean * 1e6:.4f} uA of light with the sink at {-sink * 1e6:.4f} uA, gate held at {gate:.5f} V")
+    print(f"loop closed at {mean * 1e6:.4f} uA of light with the sink at {-sink * 1e6:.4f} uA and its gate at "
+          f"{settled:.5f} V, held at {held:.5f} V")
+    return held
 
 
 def data_wave(channel, mean, amplitude, bits):
@@ -67,43 +75,59 @@ def data_wave(channel, mean, amplitude, bits):
     return wave
 
 
-def static_sweep(channel, mean, wave, amplitude):
-    """Integrator current and decision against DC light over the whole waveform with the loop held at mean."""
+def sweep_plan(mean, wave, amplitude):
+    """Three DC sweeps of the light that together cover the whole waveform: fine across the decision,
+    then coarse from the mean up and from the mean down."""
     coarse = COARSE_FRACTION * 2 * amplitude
     fine = min(FINE_STEP, FINE_FRACTION * 2 * amplitude)
     low, high = meanstart.sweep_span(mean, wave, amplitude, coarse)
     below = np.floor(min(FINE_SPAN, mean - low) / fine + 1e-9)
     above = np.floor(min(FINE_SPAN, high - mean) / fine + 1e-9)
-    expressions = ("i(vint)", "v(DOUTP)-v(DOUTN)")
-    tables = []
-    for start, stop, step in ((mean - below * fine, mean + above * fine, fine), (mean, high, coarse),
-                              (mean, low, -coarse)):
-        channel.solve(f"dc ipd {start} {stop} {step}")
-        tables.append(channel.table(*expressions))
-    table = meanstart.merged_sweep(*tables)
-    np.savetxt(Path(channel.folder) / "static.txt", table, header="light integrator decision", comments="")
-    print(f"static sweep from {table[0, 0] * 1e6:.3f} to {table[-1, 0] * 1e6:.3f} uA in {table.shape[0]} points, "
-          f"{fine * 1e6:.3g} uA apart within {FINE_SPAN * 1e6:g} uA of the mean")
-    return table
+    return [(mean - below * fine, mean + above * fine, fine), (mean, high, coarse), (mean, low, -coarse)]
+
+
+def held_channel(folder, name, mean, gate=None):
+    channel = Channel(folder, name, None, MEAN_PARTS)
+    channel.set_pins(mean=True)
+    return channel, hold_loop(channel, mean, gate)
 
 
 def start_light(folder, midpoint, amplitude):
-    """Light at the operating point, less the levels' midpoint, that starts the loop where the data settles it."""
+    """Light at the operating point, less the levels' midpoint, that starts the loop where the data settles it.
+
+    The held channel's operating point at the mean is not unique at slow_cold: after the sweep up to
+    the top end, a fresh point at the mean found VT 7 mV higher, with every TIA transistor cooler by
+    a sixth of its rise. So the sweep down starts in a session of its own, held at the same gate."""
     bits = prbs7(PERIOD)
     mean = midpoint + amplitude * (2 * np.mean(bits) - 1)
-    channel = Channel(folder, "static", None, MEAN_PARTS)
+    expressions = ("i(vint)", "v(DOUTP)-v(DOUTN)")
+    channels, tables = [], []
     try:
-        channel.set_pins(mean=True)
-        hold_loop(channel, mean)
+        channel, gate = held_channel(folder, "static", mean)
+        channels.append(channel)
         wave = data_wave(channel, mean, amplitude, bits)
-        current, output, decision = static_sweep(channel, mean, wave, amplitude).T
-        offset = meanstart.start_offset(current, output, wave, bits, amplitude)
-        threshold = meanloop.crossing(current, decision, "DOUTP - DOUTN") - meanloop.balance(current, output, wave)
-        print(f"plain PRBS7 settles the threshold {threshold * 1e6:+.4f} uA from the data's mean; "
-              f"start light {offset * 1e6:+.4f} uA from the levels' midpoint")
+        plan = sweep_plan(mean, wave, amplitude)
+        for start, stop, step in plan:
+            if len(tables) == 2:
+                channel.close()
+                channel, _ = held_channel(folder, "static_down", mean, gate)
+                channels.append(channel)
+            channel.solve(f"dc ipd {start} {stop} {step}")
+            tables.append(channel.table(*expressions))
     finally:
-        channel.close()
-        report_fallbacks([channel])
+        for channel in channels:
+            channel.close()
+        report_fallbacks(channels)
+
+    table = meanstart.merged_sweep(*tables)
+    np.savetxt(Path(folder) / "static.txt", table, header="light integrator decision", comments="")
+    current, output, decision = table.T
+    print(f"static sweep from {current[0] * 1e6:.3f} to {current[-1] * 1e6:.3f} uA in {current.size} points, "
+          f"{plan[0][2] * 1e6:.3g} uA apart within {FINE_SPAN * 1e6:g} uA of the mean")
+    offset = meanstart.start_offset(current, output, wave, bits, amplitude)
+    threshold = meanloop.crossing(current, decision, "DOUTP - DOUTN") - meanloop.balance(current, output, wave)
+    print(f"plain PRBS7 settles the threshold {threshold * 1e6:+.4f} uA from the data's mean; "
+          f"start light {offset * 1e6:+.4f} uA from the levels' midpoint")
     return offset
 
 
