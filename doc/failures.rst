@@ -152,4 +152,4 @@ Every op and the first point of every dc sweep in the session testbenches starts
 - With the pairs isothermal, the testmode runs at tt and fast_cold and two of 30 trim samples still failed at TDAC 63 (and 59 and 49) with TEST high. In replays at fast_cold, each as the only op of a run, TDAC 0 with TEST high, TDAC 63 with TEST low, TDAC 31 and +3.7 uA of light with TEST low all solved at once, TDAC 62 needed ngspice's transient op, the channel without mean_loop needed true gmin stepping, and with ``selft=0`` on every npn13G2 gmin and source stepping still failed at TDAC 63. So a fresh op with the test DAC sourcing its large codes into IN is hard for ngspice apart from self-heating. A DC sweep of TEST from low to high, tried next, lost its continuation where the enable inverter switches (TEST near 1.6 V) and at fast_cold settled in a state whose VT alternated between 2.08 and 2.11 V from point to point. Each test-mode read is now a 500 ns transient whose operating point has TEST low, the DAC output parked, and in which TEST rises after 5 ns, as on a tester, so the time step follows the switching. In a replay at tt the DAC current at code 63 stayed within 0.15 % of its DC value from 300 ns to 2 us. The wafer-test LSB reads codes 0 and 63 the same way.
 - In a DC decision the transconductor of mean_loop steers its whole tail to one side, and the other side's two mirrors carried no current, so their gates were defined by leakage alone. In the fast_cold replay at TDAC 63 the channel then failed ngspice's transient op as well, and with a keep-alive sink of about 1 uA on each side the transient op solved. The sinks stay, so that no node of the cell floats in either decision.
 - The testmode run at tt then failed its first threshold sweep after the test-mode reads, with VT at 2.29 V over the whole sweep. A batch replay of the session's commands gave the same false state, and with a ``reset`` of the circuit and the sources set again before the sweep it gave VT at 2.0877 V, as a new ngspice process does. A fresh op is therefore not fresh inside a session: state left by the earlier analyses steers it. The session now resets the circuit before every analysis, and its one fallback is the same analysis in a new ngspice process with the same sources. The twelve tolerance, shunt and supply-ramp attempts are gone, and every command testbench prints how many analyses needed the fallback.
-- The bias core was suspected because ngspice names its QA in every failure. ``selft=0`` on QA and the eight QB devices (0.23 K and 0.03 K of rise) did not change the failing sweep, and neither did ``selft=0`` on tia alone, input_stage alone or the follower clamps alone, so the bias core keeps self-heating.
+- With the test-mode reads as transients, the testmode runs at fast_hot and slow_hot stopped with timestep too small at the bias core's QA (or QCAS1) 0.6 to 1.2 ns after TEST began to rise, at TRIM 17, in the session and in a new process alike. In a replay at fast_hot the same read passed with gear integration alone and with a 50 ns edge alone, but failed with both, so the outcome was a matter of chance. With ``selft=0`` on QA and the eight QB devices of the PTAT core it passed in all four variants. QA rises by at most 0.25 K (about 36 uA at 0.6 V at fast_hot) and each QB by 0.03 K, so the core now runs without self-heating, with the rise beside the devices. Earlier, ``selft=0`` on the core alone had not cured the CML case above, which has its own cause.

@@ -5,16 +5,19 @@ xmpa NA NB VCC VCC sg13_hv_pmos w=10u l=2u
 xmpb NB NB VCC VCC sg13_hv_pmos w=10u l=2u
 xmna NA NA SA GND sg13_hv_nmos w=10u l=2u
 xmnb NB NA SB GND sg13_hv_nmos w=10u l=2u
-xqa SA SA GND GND npn13G2 Nx=1
+* no self-heating in the core: qa rises 0.25 K at most (about 36 uA at 0.6 V, fast_hot) and each qb
+* 0.03 K, while the thermal nodes of this loop, which has a zero-current state, stopped transients
+* of the channel with a NaN at qa at the hot corners
+xqa SA SA GND GND npn13G2 Nx=1 selft=0
 xrcore SB RB GND rppd w=1u l=8.65u
-xqb1 RB RB GND GND npn13G2 Nx=1
-xqb2 RB RB GND GND npn13G2 Nx=1
-xqb3 RB RB GND GND npn13G2 Nx=1
-xqb4 RB RB GND GND npn13G2 Nx=1
-xqb5 RB RB GND GND npn13G2 Nx=1
-xqb6 RB RB GND GND npn13G2 Nx=1
-xqb7 RB RB GND GND npn13G2 Nx=1
-xqb8 RB RB GND GND npn13G2 Nx=1
+xqb1 RB RB GND GND npn13G2 Nx=1 selft=0
+xqb2 RB RB GND GND npn13G2 Nx=1 selft=0
+xqb3 RB RB GND GND npn13G2 Nx=1 selft=0
+xqb4 RB RB GND GND npn13G2 Nx=1 selft=0
+xqb5 RB RB GND GND npn13G2 Nx=1 selft=0
+xqb6 RB RB GND GND npn13G2 Nx=1 selft=0
+xqb7 RB RB GND GND npn13G2 Nx=1 selft=0
+xqb8 RB RB GND GND npn13G2 Nx=1 selft=0
 
 * start-up, pulls the mirror gate low while the core is off
 xmsu1 SU GND VCC VCC sg13_hv_pmos w=0.5u l=20u
