@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := ac noise prbs prbs_ripple prbs_overload soa dacs testmode trim model stability startup \
-  prbs_mean prbs_mean_overload noise_mean acquisition_step mean_stability mean
+  prbs_mean prbs_mean_5ua prbs_mean_overload noise_mean acquisition_step mean_stability mean
 
 .PHONY: all setup plot-setup build layout test pytest signoff validate $(BENCHES) crossings plots psrr ber trim-temperature \
   strap-resistance acquisition rssi clean

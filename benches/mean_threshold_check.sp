@@ -8,6 +8,7 @@ transient check of the mean-mode threshold, prbs7 at 20 uA peak to peak with the
 .include benches/prbs7_photo.inc
 .param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
 .csparam tbit={tbit}
+.csparam tstop={tstop}
 
 vcc VCC GND {vdd}
 

@@ -221,10 +221,10 @@ The landed channel with mean_loop, the follower clamp and their testbenches was 
    * - R28
      - prbs_mean and prbs_mean_overload started with the light at its mean, where the operating point puts the sink at the DC balance, so their eyes equalled the balanced eyes and the rows could only catch a DC fault.
      - misleading
-     - R28_FIX
-     - R28_COVER
+     - Each mean-mode PRBS testbench computes its own start at its corner: a static sweep with the loop held gives the settled threshold for plain PRBS7 at that amplitude, and the operating-point light is offset by it (+0.41 uA at tt and 20 uA pp, +11.0 uA at 500 uA pp). prbs_mean also runs at 5 uA pp. Loop-held transients at tt settle near the midpoint instead, about 0.4 uA from the calculation, because the transconductor balances the mean of L2 and not the time spent high and low. That is open with the loop model (Design failures, section Mean-mode PRBS testbenches from the settled point).
+     - rows mean_errors, mean_errors_5ua, mean_overload_errors and mean_overload_vce at every corner they name
    * - R29
-     - The transconductor's LV NMOS tail had its drain on the pair's common source, near 1 V.
+     - The transconductor's LV NMOS tail had its drain on the pair's common source, which a scratch operating point puts at 0.95 to 0.97 V at tt and fast_hot (the review estimated 1.3 V).
      - minor
      - An HV cascode on VCAS above the LV tail, as in the cell's bias branches. The LV drain sits at 0.49 V at fast_hot and 0.58 V at tt.
      - the device-voltage table in the datasheet (DC operating point at tt and fast_hot)

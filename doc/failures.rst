@@ -153,3 +153,12 @@ Every op and the first point of every dc sweep in the session testbenches starts
 - In a DC decision the transconductor of mean_loop steers its whole tail to one side, and the other side's two mirrors carried no current, so their gates were defined by leakage alone. In the fast_cold replay at TDAC 63 the channel then failed ngspice's transient op as well, and with a keep-alive sink of about 1 uA on each side the transient op solved. The sinks stay, so that no node of the cell floats in either decision.
 - The testmode run at tt then failed its first threshold sweep after the test-mode reads, with VT at 2.29 V over the whole sweep. A batch replay of the session's commands gave the same false state, and with a ``reset`` of the circuit and the sources set again before the sweep it gave VT at 2.0877 V, as a new ngspice process does. A fresh op is therefore not fresh inside a session: state left by the earlier analyses steers it. The session now resets the circuit before every analysis, and its one fallback is the same analysis in a new ngspice process with the same sources. The twelve tolerance, shunt and supply-ramp attempts are gone, and every command testbench prints how many analyses needed the fallback.
 - With the test-mode reads as transients, the testmode runs at fast_hot and slow_hot stopped with timestep too small at the bias core's QA (or QCAS1) 0.6 to 1.2 ns after TEST began to rise, at TRIM 17, in the session and in a new process alike. In a replay at fast_hot the same read passed with gear integration alone and with a 50 ns edge alone, but failed with both, so the outcome was a matter of chance. With ``selft=0`` on QA and the eight QB devices of the PTAT core it passed in all four variants. QA rises by at most 0.25 K (about 36 uA at 0.6 V at fast_hot) and each QB by 0.03 K, so the core now runs without self-heating, with the rise beside the devices. Earlier, ``selft=0`` on the core alone had not cured the CML case above, which has its own cause.
+
+Mean-mode PRBS testbenches from the settled point
+-------------------------------------------------
+
+- The static sweep of the start calculation first stepped the light by 2 % of the peak-to-peak amplitude everywhere. At 500 uA pp that put prbs_mean_overload's start at +9.17 uA instead of +11.03 uA, because the integrator current turns over within about 2 uA of the DC balance. The sweep now steps by 0.25 uA within 8 uA of the mean and by 4 % of the amplitude beyond.
+- At slow_cold the held channel's operating point at the mean was not unique. After the sweep up to 572 uA a fresh point at the mean found VT at 2.091 V against 2.084 V before, with the Q1 and Q2 instances of both TIAs about 0.36 K cooler and VTREF 7 mV higher, and the fallback failed too. The sweep down now runs in a session of its own, held at the first session's gate, and every analysis then solved at its first attempt. The cause was not found.
+- Steps of 10 ps in the overload run read the largest Vce 3.5 to 4 mV low (1.3917 V against 1.3958 V at 5 ps, same start), so that run keeps 5 ps. prbs_mean runs at 10 ps, where the eye moved from 595.90 to 595.56 mV with no error.
+- The records testbench mean_threshold_check stopped at once, because its ``tran`` read a ``tstop`` that was not a control-section parameter. It now declares it.
+- The static calculation and the transients disagree about where the loop settles. At tt and 20 uA pp of plain PRBS7, loop-held transients (scratch runs of a copy of mean_threshold_check) put the zero of the integrator current at -0.011 uA from the midpoint, while the static calculation gives +0.328 uA (+0.406 uA for the start light), and with the loop free the sink drifts by -0.024 uA a period from the calculated start against -0.002 uA from the midpoint. Near equilibrium L2 is high for 64.03 to 64.07 of 127 bits with a mean of +2.1 to +2.4 mV, so the transconductor balances the mean of L2 rather than the time spent high and low that the calculation assumes. At 500 uA pp neither gives a settled point to trust (the sink drifts by about -0.7 uA a period from either start). The prbs_mean rows start from the calculation as planned, and this is open with the loop model, which must take the mean of L2 into account.

@@ -83,7 +83,7 @@ make prbs     # the main job: the PRBS testbench at tt, with errors, eye and pow
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make BENCH CORNER=name` runs one testbench at one corner (ac, noise, prbs, prbs_ripple, prbs_overload, soa, dacs, testmode, trim, model, stability, startup, prbs_mean, prbs_mean_overload, noise_mean, acquisition_step, mean_stability, mean), `make layout` draws tia and input_stage into build/layout/, `make build` checks the configuration and the generated PRBS include, `make crossings` runs the testbenches at the corner crossings recorded in the datasheet, `make psrr` records the supply rejection at the five corners, `make ber` the model's BER curves at the five corners, `make trim-temperature` the trimmed threshold of the 30 mismatch samples at -40 and 105 C, `make strap-resistance` the noise with tia's wire resistance, `make rssi` the RSSI transfer, `make acquisition` the mean-mode acquisition with data, and `make plots` redraws the datasheet plots from the tt runs and the layouts. `.ci/run` runs `make test` on every landing.
+`make BENCH CORNER=name` runs one testbench at one corner (ac, noise, prbs, prbs_ripple, prbs_overload, soa, dacs, testmode, trim, model, stability, startup, prbs_mean, prbs_mean_5ua, prbs_mean_overload, noise_mean, acquisition_step, mean_stability, mean), `make layout` draws tia and input_stage into build/layout/, `make build` checks the configuration and the generated PRBS include, `make crossings` runs the testbenches at the corner crossings recorded in the datasheet, `make psrr` records the supply rejection at the five corners, `make ber` the model's BER curves at the five corners, `make trim-temperature` the trimmed threshold of the 30 mismatch samples at -40 and 105 C, `make strap-resistance` the noise with tia's wire resistance, `make rssi` the RSSI transfer, `make acquisition` the mean-mode acquisition with data, and `make plots` redraws the datasheet plots from the tt runs and the layouts. `.ci/run` runs `make test` on every landing.
 
 ## Layout of the tree
 
