@@ -56,23 +56,26 @@ def trim_code(folder, temp_c, channels):
 
 def rssi(channel, folder):
     channel.solve("dc ipd {} {} {}".format(*RSSI_SWEEP))
-    table = channel.table("i(vrssi)", "i(vsink)")
-    light, output, sink = table[:, 0], table[:, 1], -table[:, 2]
+    table = channel.table("i(vrssi)", "i(vsink)", "v(MINT)")
+    light, output, sink, gate = table[:, 0], table[:, 1], -table[:, 2], table[:, 3]
     np.savetxt(Path(folder) / "rssi.txt", np.column_stack([light, output, sink]), header="light rssi sink",
                comments="")
     fraction, worst_light, worst_error = meanloop.rssi_error(light, output)
     print(f"RSSI from {light[0] * 1e6:g} to {light[-1] * 1e6:g} uA of light: worst at {worst_light * 1e6:.4g} uA, "
           f"{worst_error * 1e6:+.5f} uA, {fraction:.4f} of the allowed error; sink at the ends "
           f"{sink[0] * 1e6:.4f} and {sink[-1] * 1e6:.4f} uA")
-    return fraction
+    point = np.argmin(np.abs(light - DATA_MEAN))
+    if abs(light[point] - DATA_MEAN) > 1e-3 * DATA_MEAN:
+        raise SimulationError(f"the RSSI sweep passes no point at {DATA_MEAN * 1e6:g} uA")
+    return fraction, gate[point], sink[point]
 
 
-def open_loop(channel):
-    """Hold the integrator and the sink gate at the voltage that the loop settled at with the data's mean."""
+def open_loop(channel, gate, sink):
+    """Hold the integrator and the sink gate at the voltage that the loop settled at with the data's mean.
+
+    The settled gate comes from the RSSI sweep, whose points follow one another, because an
+    operating point from scratch with the loop closed failed at one mismatch sample in both tries."""
     channel.alter("ipd", DATA_MEAN)
-    channel.solve("op")
-    gate = channel.value("v(MINT)")
-    sink = -channel.value("i(vsink)")
     channel.alter("vhold", gate)
     channel.alter_resistor("rlink", OPEN)
     channel.alter_resistor("rgate", CLOSED)
@@ -145,8 +148,8 @@ def main():
             channel = Channel(folder, "mean", None, MEAN_PARTS)
             channels.append(channel)
         channel.set_pins(trim=trim, mean=True)
-        fraction = rssi(channel, folder)
-        open_loop(channel)
+        fraction, gate, sink = rssi(channel, folder)
+        open_loop(channel, gate, sink)
         error, plain_error = threshold(channel)
     except (SimulationError, meanloop.DataError, model.ModelError) as error:
         print(f"mean: {error}", file=sys.stderr)

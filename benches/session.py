@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 RELTOL = "1e-4"
+# the fallback's tolerance: it changes Newton's path from scratch, while the solution itself moves by
+# less than 1e-10 V between the two, because Newton converges quadratically near it
+FALLBACK_RELTOL = "1e-3"
 # 1 TOhm from every node to ground leaks at most a fraction of a nanoamp
 SHUNT = "1e12"
 VT_RANGE = (1.9, 2.3)
@@ -43,9 +46,9 @@ class Session:
     the testmode session at tt, whose threshold sweep after eight test-mode reads settled with VT at
     2.29 V, gave the same false state, and with a reset of the circuit before the sweep it gave VT
     at 2.0877 V as a new process does. So every analysis starts from a reset circuit with the
-    sources set again. The one fallback is a new process: an analysis that fails, or lands in a false
-    state with VT off the session's first solution, is run once more there, and the session counts
-    those analyses."""
+    sources set again. The one fallback is a new process at a looser tolerance: an analysis that
+    fails, or lands in a false state with VT off the session's first solution, is run once more
+    there, and the session counts those analyses."""
 
     def __init__(self, folder, name, deck, probe="v(VT)"):
         self.folder = Path(folder)
@@ -58,16 +61,20 @@ class Session:
         self.sources = {}
         self.ac_sources = {}
         self.resistors = {}
+        self.waves = {}
+        self.text = deck
+        self.nodesets = None
         self.process = None
         self.vt = None
         self.analyses = 0
         self.fallbacks = []
         self.start()
 
-    def start(self):
+    def start(self, reltol=RELTOL):
         """A new ngspice session on the same deck, with the sources as they were last set."""
         self.stop()
-        self.log.write("# new session\n")
+        self.reltol = reltol
+        self.log.write(f"# new session, reltol {reltol}\n")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
@@ -81,7 +88,7 @@ class Session:
         self.settings()
 
     def settings(self):
-        self.command(f"option reltol={RELTOL}")
+        self.command(f"option reltol={self.reltol}")
         self.command(f"option rshunt={SHUNT}")
         for source, value in self.sources.items():
             self.command(f"alter {source} dc={value}")
@@ -89,6 +96,8 @@ class Session:
             self.command(f"alter {source} ac={value}")
         for resistor, value in self.resistors.items():
             self.command(f"alter {resistor} = {value}")
+        for source, points in self.waves.items():
+            self.command(f"alter @{source}[pwl] = [ {points} ]")
 
     def command(self, text):
         start = time.monotonic()
@@ -145,18 +154,52 @@ class Session:
             return str(error)
         return None
 
+    def anchor(self):
+        """Every node of the solution just found as a nodeset of the deck, in a new process.
+
+        Later operating points from scratch then start Newton from the channel's own bias instead of
+        from zero. The replay of a threshold sweep at tt that failed every stepping method from the
+        dark with TRIM 17 solved with nodesets from the op at TRIM 32, with the bias core's nodes alone
+        or with every node."""
+        self.nodesets = {}
+        for line in self.command("print all"):
+            name, _, value = line.partition(" = ")
+            name = name.strip()
+            if not value or any(mark in name for mark in "#(@:"):
+                continue
+            try:
+                self.nodesets[name] = float(value)
+            except ValueError:
+                raise SimulationError(f"unreadable node voltage: {line}") from None
+        if "vt" not in self.nodesets:
+            raise SimulationError(f"no node voltages printed after the first operating point of {self.name}")
+        lines = self.text.rstrip().splitlines()
+        if lines[-1].strip().lower() != ".end":
+            raise SimulationError(f"{self.deck.name} does not end with .end")
+        nodesets = [f".nodeset v({name})={value:.6g}" for name, value in self.nodesets.items()]
+        self.deck.write_text("\n".join(lines[:-1] + nodesets + [".end"]) + "\n")
+        self.start()
+
     def run(self, analysis, own_op, settled=False):
         self.analyses += 1
+        if self.reltol != RELTOL:
+            self.start()
         self.reset()
+        if self.nodesets is None:
+            self.command("save all")
         fault = self.attempt(analysis, False, not own_op, settled)
         if fault is None:
+            if self.nodesets is None:
+                self.anchor()
             return
         self.fallbacks.append(analysis)
-        self.start()
+        self.start(FALLBACK_RELTOL)
         second = self.attempt(analysis, own_op, not own_op, settled)
         if second is not None:
-            raise SimulationError(f"'{analysis}' found no valid solution: {fault}; in a new session: {second}")
-        print(f"'{analysis}' needed the fallback, a new session: {fault}")
+            raise SimulationError(f"'{analysis}' found no valid solution: {fault}; in a new session at reltol {FALLBACK_RELTOL}: {second}")
+        print(f"'{analysis}' needed the fallback, a new session at reltol {FALLBACK_RELTOL}: {fault}")
+        if self.nodesets is None:
+            self.anchor()
 
     def solve(self, analysis, settled=False):
         """An op, dc or tran analysis, whose solution must hold VT where the session found it first,
@@ -175,6 +218,11 @@ class Session:
     def alter_resistor(self, resistor, value):
         self.resistors[resistor] = value
         self.command(f"alter {resistor} = {value}")
+
+    def alter_wave(self, source, points):
+        """The transient waveform of a pwl source, as time and value pairs."""
+        self.waves[source] = points
+        self.command(f"alter @{source}[pwl] = [ {points} ]")
 
     def alter_ac(self, source, value):
         self.ac_sources[source] = value

@@ -39,8 +39,9 @@ ipd VPD PDA dc 0 ac 0
 vforce TOUT IN 0
 
 * pins through 1 kohm, codes set from one source each
-* test mode rises 5 ns into a read, from the parked state that the read's operating point solves
-vtest TESTS GND dc 0 pwl(0 0 5n 0 10n {{vdd}})
+* a read sets its code 5 ns in and raises test mode 20 ns in, from the parked state that its
+* operating point solves
+vtest TESTS GND dc 0 pwl(0 0 20n 0 25n {{vdd}})
 rtest TESTS TEST 1k
 vmean MEANS GND 0
 rmean MEANS MEAN 1k
@@ -69,7 +70,7 @@ def pin_sources(pin, code):
     lines = []
     for bit in range(5, -1, -1):
         level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"v{pin.lower()}{bit} {pin}S{bit} GND dc {level}")
+        lines.append(f"v{pin.lower()}{bit} {pin}S{bit} GND dc {level} pwl(0 {level})")
         lines.append(f"r{pin.lower()}{bit} {pin}S{bit} {pin}{bit} 1k")
     return "\n".join(lines)
 
@@ -120,9 +121,14 @@ class Channel(Session):
         A fresh operating point with the test DAC sourcing into IN failed every stepping method at
         high codes, and a DC sweep of TEST lost its continuation where the enable inverter switches,
         while the same code with TEST low, the DAC output parked, solved at once. So each read starts
-        parked and raises the pin, as a tester does, and the time step follows the switching. In a
+        parked at code 32, the state that every threshold sweep starts from, and sets the code while
+        it raises the pin, as a tester does, so the time step follows the switching. In a
         replay at tt the current at code 63 stayed within 0.15 % of its DC value from 300 ns to 2 us."""
-        self.set_pins(test=False, tdac=code)
+        self.set_pins(test=False, tdac=32)
+        for bit in range(6):
+            start = self.vdd if 32 >> bit & 1 else 0
+            end = self.vdd if code >> bit & 1 else 0
+            self.alter_wave(f"vtdac{bit}", f"0 {start} 5n {start} 10n {end}")
         self.solve(f"tran {READ_STEP} {READ_TIME} 0 {READ_MAX_STEP}", settled=True)
         self.command(f"let last = length({self.probe}) - 1")
         return [self.value(f"({expression})[last]") for expression in expressions]

@@ -501,6 +501,7 @@ Known limits
 - In mean mode, plain PRBS7 puts the threshold up to 0.553 uA above the mean photocurrent on one of the 30 trimmed samples, because of its disparity of one bit a period. Balanced data stays within 0.23 uA.
 - mean_loop, limiter_stage, output_buffer and current_dac are schematics with estimated wire loads. They are not drawn yet.
 - The testbenches that decide at DC run the limiter_stage and output_buffer pairs without self-heating, because near balance the buffer pair's electrothermal gain drove ngspice's operating point from scratch into a NaN. Both devices of a pair carry the same current at the decision point, so the threshold is unchanged. Every transient keeps self-heating (see Design failures, section Operating points from scratch).
+- The mean-mode threshold and the start of the mean-mode PRBS testbenches come from a static calculation that takes the loop to balance the time L2 spends high and low. Loop-held transients at tt with plain PRBS7 at 20 uA pp settle near the midpoint instead, about 0.4 uA from the calculation, because the transconductor balances the mean of L2 (see Design failures, section Mean-mode PRBS testbenches from the settled point). The loop model that must settle this is not built yet.
 - The model's comparator term is the input_stage alone. The limiter stages' noise, divided by the input stage's gain of about 5, is left out, and so are the cascode, the follower and the bias cells. With them left out the model stays within 0.6 to 2.9 % of .noise (sign-off run of commit 3be5eae).
 - The photodiode is the specification's bench model (0.25 pF with 20 Ohm). A larger photodiode raises C_T and with it the noise and the loss of bandwidth shown under Connecting the receiver.
 - Current density is not checked by signoff. The tables above were computed from the drawn widths and the fast_hot currents.
