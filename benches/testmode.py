@@ -66,11 +66,12 @@ vlink MINT MGATE 0
 rrssi RSSI GND 60k"""
 
 
-def pin_sources(pin, code):
+def pin_sources(pin, code, wave=False):
+    """One source and 1 kOhm a bit; a source with a wave takes its transient levels from alter_wave."""
     lines = []
     for bit in range(5, -1, -1):
         level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"v{pin.lower()}{bit} {pin}S{bit} GND dc {level} pwl(0 {level})")
+        lines.append(f"v{pin.lower()}{bit} {pin}S{bit} GND dc {level}" + (f" pwl(0 {level})" if wave else ""))
         lines.append(f"r{pin.lower()}{bit} {pin}S{bit} {pin}{bit} 1k")
     return "\n".join(lines)
 
@@ -82,7 +83,7 @@ class Channel(Session):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         header, self.temp_c = corner_header(folder, name, temp_c)
         deck = DECK.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                           pins=pin_sources("TDAC", 32) + "\n" + pin_sources("TRIM", 32),
+                           pins=pin_sources("TDAC", 32, wave=True) + "\n" + pin_sources("TRIM", 32),
                            mean_parts=mean_parts)
         super().__init__(folder, name, deck)
         self.solve("op")
@@ -103,17 +104,22 @@ class Channel(Session):
         """Photocurrent at which DOUTP - DOUTN changes sign, with TEST low."""
         self.set_pins(test=False, tdac=32, trim=trim)
 
-        # coarse, in two sweeps out from the dark, because at fast_cold with TRIM 17 an operating
-        # point from scratch at -14 uA failed every stepping method while the dark one solved at once
-        below = self.sweep("ipd", 0, -SWEEP_UA * 1e-6, -COARSE_STEP_UA * 1e-6, "v(DOUTP)-v(DOUTN)")
-        above = self.sweep("ipd", 0, SWEEP_UA * 1e-6, COARSE_STEP_UA * 1e-6, "v(DOUTP)-v(DOUTN)")
-        current = np.concatenate([below[0][::-1], above[0][1:]])
-        output = np.concatenate([below[1][::-1], above[1][1:]])
-        centre = zero_crossing(current, output)
-        low, high = centre - FINE_SPAN_UA * 1e-6, centre + FINE_SPAN_UA * 1e-6
-        current, output = self.sweep("ipd", low, high, FINE_STEP_UA * 1e-6, "v(DOUTP)-v(DOUTN)")
+        # every sweep runs out from the dark, because operating points from scratch at -14 uA, and
+        # near the threshold at -3 uA, failed every stepping method at fast_cold with TRIM 17 while
+        # the dark one solved at once
+        centre = zero_crossing(*self.sweep_out(-SWEEP_UA, SWEEP_UA, COARSE_STEP_UA))
+        low = min(centre * 1e6, 0) - FINE_SPAN_UA
+        high = max(centre * 1e6, 0) + FINE_SPAN_UA
+        threshold = zero_crossing(*self.sweep_out(low, high, FINE_STEP_UA))
         self.alter("ipd", 0)
-        return zero_crossing(current, output) * 1e6
+        return threshold * 1e6
+
+    def sweep_out(self, low_ua, high_ua, step_ua):
+        """DOUTP - DOUTN from low to high, in two DC sweeps of the light out from the dark."""
+        below = self.sweep("ipd", 0, low_ua * 1e-6, -step_ua * 1e-6, "v(DOUTP)-v(DOUTN)")
+        above = self.sweep("ipd", 0, high_ua * 1e-6, step_ua * 1e-6, "v(DOUTP)-v(DOUTN)")
+        return (np.concatenate([below[0][::-1], above[0][1:]]),
+                np.concatenate([below[1][::-1], above[1][1:]]))
 
     def raise_test(self, code, *expressions):
         """The expressions at the end of a transient in which TEST rises with the test DAC at code.
