@@ -40,17 +40,19 @@ xmncl ICL NREF GND GND sg13_hv_nmos w=120u l=4u ng=60
 xmnclr ICLR NREF GND GND sg13_hv_nmos w=120u l=4u ng=60
 
 * vcas, two vbe at 102.4 uA
+* no self-heating in the cascode diodes: about 1 K of rise moves vcas by about 4 mV, which no figure
+* sees through the cascodes, while their thermal nodes stopped a test-mode transient at fast_hot
 xmpcas VCAS NB VCC VCC sg13_hv_pmos w=40u l=2u ng=4
-xqcas1 VCAS VCAS CAS1 GND npn13G2 Nx=1
-xqcas2 CAS1 CAS1 GND GND npn13G2 Nx=1
+xqcas1 VCAS VCAS CAS1 GND npn13G2 Nx=1 selft=0
+xqcas2 CAS1 CAS1 GND GND npn13G2 Nx=1 selft=0
 * keeps diode noise off the cascode bases
 xccas VCAS GND cap_cmim w=40u l=40u
 
 * vcasr, the replica's own copy, so that a signal tia driven into saturation by more
 * photocurrent than rf can carry pulls down only its own cascode bases
 xmpcasr VCASR NB VCC VCC sg13_hv_pmos w=40u l=2u ng=4
-xqcasr1 VCASR VCASR CASR1 GND npn13G2 Nx=1
-xqcasr2 CASR1 CASR1 GND GND npn13G2 Nx=1
+xqcasr1 VCASR VCASR CASR1 GND npn13G2 Nx=1 selft=0
+xqcasr2 CASR1 CASR1 GND GND npn13G2 Nx=1 selft=0
 xccasr VCASR GND cap_cmim w=40u l=40u
 
 * vt reference, two vbe plus the ptat drop across rr (0.47 v at 27 c)
