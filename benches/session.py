@@ -88,6 +88,9 @@ class Session:
         self.settings()
 
     def settings(self):
+        # gear, because trapezoidal steps stopped a test-mode read at fast_hot with timestep too small
+        # at the edge of TEST, where gear passed with a 5 ns and a 100 ns edge alike
+        self.command("option method=gear")
         self.command(f"option reltol={self.reltol}")
         self.command(f"option rshunt={SHUNT}")
         for source, value in self.sources.items():

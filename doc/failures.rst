@@ -153,7 +153,7 @@ Every op and the first point of every dc sweep in the session testbenches starts
 - In a DC decision the transconductor of mean_loop steers its whole tail to one side, and the other side's two mirrors carried no current, so their gates were defined by leakage alone. In the fast_cold replay at TDAC 63 the channel then failed ngspice's transient op as well, and with a keep-alive sink of about 1 uA on each side the transient op solved. The sinks stay, so that no node of the cell floats in either decision.
 - The testmode run at tt then failed its first threshold sweep after the test-mode reads, with VT at 2.29 V over the whole sweep. A batch replay of the session's commands gave the same false state, and with a ``reset`` of the circuit and the sources set again before the sweep it gave VT at 2.0877 V, as a new ngspice process does. A fresh op is therefore not fresh inside a session: state left by the earlier analyses steers it. The session now resets the circuit before every analysis.
 - Some states still failed from scratch in a new process too, each time at the same point: the dark coarse sweep with TRIM 17 at tt and at slow_cold, the fine sweep near the threshold at fast_cold, a read at fast_hot while the code and TEST switched together, and the RSSI sweep with MEAN high at tt. The replay of the tt sweep solved with nodesets taken from the op at TRIM 32, with every node or with the bias core's nodes alone. The session now reads every node of its first solution and restarts on the deck with those nodes as nodesets, so that each later op starts Newton from the channel's own bias, and a read now sets its code 5 ns in and raises TEST 20 ns in, as two separate events. The one fallback left is the same analysis in a new process at a relative tolerance of 1e-3, which changes Newton's path while the solution moves by less than 1e-10 V. The twelve tolerance, shunt and supply-ramp attempts are gone, and every command testbench prints how many analyses needed the fallback.
-- With the test-mode reads as transients, the testmode runs at fast_hot and slow_hot stopped with timestep too small at the bias core's QA (or QCAS1) 0.6 to 1.2 ns after TEST began to rise, at TRIM 17, in the session and in a new process alike. In a replay at fast_hot the same read passed with gear integration alone and with a 50 ns edge alone, but failed with both, so the outcome was a matter of chance. With ``selft=0`` on QA and the eight QB devices of the PTAT core it passed in all four variants. QA rises by at most 0.25 K (about 36 uA at 0.6 V at fast_hot) and each QB by 0.03 K, so the core now runs without self-heating, with the rise beside the devices. A later read at fast_hot stopped the same way at the VCAS diode QCAS1 while TEST rose. The four VCAS and VCASR diodes rise by about 1 K, which moves VCAS by about 4 mV, and no figure sees that through the cascodes, so they run without self-heating too. Earlier, ``selft=0`` on the core alone had not cured the CML case above, which has its own cause.
+- With the test-mode reads as transients, the testmode runs at fast_hot and slow_hot stopped with timestep too small at the bias core's QA (or QCAS1) 0.6 to 1.2 ns after TEST began to rise, at TRIM 17, in the session and in a new process alike. In a replay at fast_hot the same read passed with gear integration alone and with a 50 ns edge alone, but failed with both, so the outcome was a matter of chance. With ``selft=0`` on QA and the eight QB devices of the PTAT core it passed in all four variants. QA rises by at most 0.25 K (about 36 uA at 0.6 V at fast_hot) and each QB by 0.03 K, so the core now runs without self-heating, with the rise beside the devices. A later read at fast_hot stopped the same way at the VCAS diode QCAS1 while TEST rose, and with that fixed another still stopped at QA 0.7 ns into the TEST edge. Its replay passed with gear integration, with the 5 ns edge and with a 100 ns edge, and failed with trapezoidal steps at both, so the session runs its transients with gear, as the PRBS testbenches do. The four VCAS and VCASR diodes rise by about 1 K, which moves VCAS by about 4 mV, and no figure sees that through the cascodes, so they run without self-heating too. Earlier, ``selft=0`` on the core alone had not cured the CML case above, which has its own cause.
 
 Mean-mode PRBS testbenches from the settled point
 -------------------------------------------------
