@@ -1,15 +1,20 @@
 * acquisition of the mean-cancellation loop with prbs7 data from dark, shared by the data
-* acquisition testbenches, which set ipk, imean, ton and tstop
+* acquisition testbenches, which set ipk, imean, ton, tstop and tmax
+* the operating point is dark with MEAN high, so the integrator is discharged and the sink off
+* when the light arrives at ton
 .param tbit=200p tedge=25p
 .csparam tbit={tbit}
 .csparam ton={ton}
+.csparam tmax={tmax}
 
 vcc VCC GND {vdd}
 
-* photodiode, dark until ton, then unipolar prbs7 about imean
+* photodiode, dark until ton, then unipolar prbs7 about imean. the pattern is a table of time
+* folded into one period, which sets no breakpoint at each edge (its bit time and edge are the
+* tbit and tedge above)
 cpd PDA VPD 0.25p
 rpd PDA IN 20
-.include benches/prbs7_period.inc
+.include benches/acquisition_data_prbs7.inc
 venvelope ENVELOPE GND pwl(0 0 {ton} 0 {ton+tedge} 1)
 bphoto VPD PDA i = v(ENVELOPE)*({imean} + {ipk}*v(PRBS))
 vsink MOUT IN 0
@@ -21,12 +26,11 @@ vsink MOUT IN 0
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
 
-* a step of at most 40 ps, five a bit, still decides every bit over microseconds; only the
-* sink current and the decision nodes are kept
+* only the sink current, the integrator and the decision nodes are kept
 .save i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn)
-.options method=gear reltol=1e-3 rshunt=1e10
+.options method=gear reltol=1e-3 rshunt=1e10 klu
 .control
-tran 40p $&tstop 0 40p
+tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 wrdata acquisition_data.txt i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn)
