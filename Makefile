@@ -80,6 +80,11 @@ strap-resistance: setup layout
 	signoff sim signoff/receiver.toml noise --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2
 
 acquisition: plot-setup layout
+	mkdir -p build/generated
+	python3 -m perlane.acquisition --table build/generated/acquisition_data_prbs7.inc
+	cmp build/generated/acquisition_data_prbs7.inc benches/acquisition_data_prbs7.inc
+	python3 -m perlane.acquisition --guard build/generated/acquisition_data_guard.inc
+	cmp build/generated/acquisition_data_guard.inc benches/acquisition_data_guard.inc
 	signoff sim records/receiver.toml acquisition_data_20 --corner tt --out build/signoff/records.sim.acquisition_data_20 & \
 	  low=$$!; \
 	  signoff sim records/receiver.toml acquisition_data_500 --corner tt --out build/signoff/records.sim.acquisition_data_500; \

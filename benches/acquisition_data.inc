@@ -30,9 +30,24 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 .save i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn)
 .options method=gear reltol=1e-3 rshunt=1e10 klu
 .control
-tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
+* every 2 us the run pauses and writes the sink current and the integrator so far, so that a run
+* stopped before its end still shows how far the loop got
+let mark = 2u
+let every = 2u
+stop when time > $&mark
+tran $&tmax $&tstop 0 $&tmax
+while mark < tstop
+  wrdata acquisition_partial.txt i(vsink) v(MINT)
+  echo "acquisition: written to $&mark s"
+  delete all
+  let mark = mark + every
+  if mark < tstop
+    stop when time > $&mark
+  end
+  resume
+end
 wrdata acquisition_data.txt i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn)
 echo "tbit $&tbit" > acquisition_info.txt
 echo "ton $&ton" >> acquisition_info.txt

@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from perlane import acquisition as acquisition_record
 from perlane import meanloop, model
 from perlane.eye import decide, read_info, read_wave
 from perlane.prbs import PERIOD, prbs7
@@ -189,7 +190,9 @@ def acquisition_windows(columns, info):
     start = first
     while (start + PERIOD + 4) * tbit < time[-1]:
         sent = [period[k % PERIOD] for k in range(start + PERIOD)]
-        errors, eye, _ = decide(time, output, sent, tbit, start)
+        # each period is judged on its own stretch of the run, which keeps a long run quick
+        inside = slice(np.searchsorted(time, (start - 1) * tbit), np.searchsorted(time, (start + PERIOD + 5) * tbit))
+        errors, eye, _ = decide(time[inside], output[inside], sent, tbit, start)
         rows.append(((start + PERIOD / 2) * tbit, eye, errors))
         start += PERIOD
     return np.array(rows)
@@ -201,12 +204,22 @@ def acquisition():
         folder = run_folder(bench, "tt", "records")
         columns = read_wave(folder / "acquisition_data.txt")
         info = read_acquisition_info(folder / "acquisition_info.txt")
+        figures = acquisition_record.measure(folder)
         time = columns["time"] * 1e6
         sink, top = axes[0, column], axes[1, column]
-        sink.plot(time, -columns["i(vsink)"] * 1e6, linewidth=0.6)
-        sink.axhline(info["mean"] * 1e6, color="grey", linewidth=0.8)
-        sink.set_title(f"PRBS7 at {2 * info['amplitude'] * 1e6:g} uA peak to peak from dark", fontsize=9)
+        period = PERIOD * info["tbit"]
+        ends, averages = acquisition_record.sliding_average(columns["time"], -columns["i(vsink)"], period)
+        sink.plot(time, -columns["i(vsink)"] * 1e6, linewidth=0.4, color="lightsteelblue", label="sink current")
+        sink.plot(ends * 1e6, averages * 1e6, linewidth=0.8, label="over one PRBS7 period")
+        settled, band = figures["settled_sink_ua"], figures["tolerance_ua"]
+        sink.axhline(info["mean"] * 1e6, color="grey", linewidth=0.8, label="mean photocurrent")
+        sink.axhspan(settled - band, settled + band, color="green", alpha=0.15, label="settled point and band")
+        settle = (info["ton"] * 1e6 + figures["settle_time_us"])
+        sink.axvline(settle, color="green", linewidth=0.8)
+        sink.set_title(f"PRBS7 at {2 * info['amplitude'] * 1e6:g} uA peak to peak from dark, settled "
+                       f"{figures['settle_time_us']:.2f} us after the light", fontsize=9)
         sink.set_ylabel("sink current (uA)")
+        sink.legend(fontsize=7, loc="lower right")
         windows = acquisition_windows(columns, info)
         top.plot(windows[:, 0] * 1e6, windows[:, 1] * 1e3, ".-", markersize=2, linewidth=0.6, label="vertical eye")
         wrong = windows[:, 2] > 0
@@ -217,9 +230,11 @@ def acquisition():
         for axis in (sink, top):
             axis.grid(True, alpha=0.3)
         last = f"{windows[wrong, 0].max() * 1e6:.2f} us" if wrong.any() else "none"
-        print(f"{bench}: {len(windows)} periods judged, {wrong.sum()} with errors, the last error in the period "
-              f"centred at {last}, final eye {windows[-1, 1] * 1e3:.1f} mV, final sink "
-              f"{-columns['i(vsink)'][-1] * 1e6:.3f} uA")
+        print(f"{bench}: settle time {figures['settle_time_us']:.3f} us after the light to "
+              f"{settled:.3f} +- {band:.3f} uA (halves {figures['settled_drift_ua']:+.3f} uA apart; mean light "
+              f"{figures['mean_light_ua']:g} uA, {figures['run_us']:.2f} us of light); {len(windows)} periods judged, "
+              f"{wrong.sum()} with errors, the last error in the period centred at {last}, final eye "
+              f"{windows[-1, 1] * 1e3:.1f} mV")
     figure.tight_layout()
     figure.savefig(FIGURES / "acquisition.png", dpi=100)
 

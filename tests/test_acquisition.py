@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -150,3 +151,41 @@ def test_command_fails_on_missing_or_garbled_files(tmp_path, damage):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "acquisition:" in result.stderr
+
+
+def table_points(text):
+    """Time and level pairs of the table source's lines."""
+    start = text.index("),", text.index("floor(")) + 2
+    body = text[start:text.rindex(")")]
+    numbers = [float(word) for word in body.replace("+", " ").replace(",", " ").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def period_points(text, tbit, tedge):
+    """Time and level pairs of perlane.prbs's period source, with its expressions evaluated."""
+    body = text[text.index("pwl(") + 4:text.rindex(")")]
+    words = re.findall(r"\{[^}]*\}|-?[0-9.]+", body)
+    values = [eval(word.strip("{}"), {"tbit": tbit, "tedge": tedge}) for word in words]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_the_table_is_the_period_source_without_breakpoints():
+    table = (ROOT / "benches/acquisition_data_prbs7.inc").read_text()
+    assert table == acquisition.table_text()
+    time, level = table_points(table)
+    period_time, period_level = period_points((ROOT / "benches/prbs7_period.inc").read_text(), TBIT, 25e-12)
+    probe = np.linspace(0, P, 20001)
+    assert np.allclose(np.interp(probe, time, level), np.interp(probe, period_time, period_level), atol=1e-9)
+    assert time[-1] == pytest.approx(P)
+    assert np.count_nonzero(np.diff(level)) == 64
+
+
+def test_the_guard_marks_the_start_of_every_rising_edge():
+    guard = (ROOT / "benches/acquisition_data_guard.inc").read_text()
+    assert guard == acquisition.guard_text()
+    marks = np.array([float(line.split()[1]) for line in guard.splitlines()
+                      if line.startswith("+ ") and len(line.split()) == 3 and ")" not in line])[1:-1]
+    time, level = table_points((ROOT / "benches/acquisition_data_prbs7.inc").read_text())
+    starts = time[1:-1:2][np.diff(level)[1::2] > 0]
+    assert len(marks) == 32
+    assert np.allclose(marks, starts, rtol=0, atol=1e-15)
