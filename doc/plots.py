@@ -199,27 +199,32 @@ def acquisition_windows(columns, info):
 
 
 def acquisition():
-    figure, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex="col")
+    figure, axes = plt.subplots(3, 2, figsize=(9, 7.5), sharex="col")
     for column, bench in enumerate(("acquisition_data_20", "acquisition_data_500")):
         folder = run_folder(bench, "tt", "records")
         columns = read_wave(folder / "acquisition_data.txt")
         info = read_acquisition_info(folder / "acquisition_info.txt")
         figures = acquisition_record.measure(folder)
         time = columns["time"] * 1e6
-        sink, top = axes[0, column], axes[1, column]
-        period = PERIOD * info["tbit"]
-        ends, averages = acquisition_record.sliding_average(columns["time"], -columns["i(vsink)"], period)
+        sink, near, top = axes[:, column]
+        ends, averages = acquisition_record.sliding_average(columns["time"], -columns["i(vsink)"],
+                                                            PERIOD * info["tbit"])
+        settled, band = figures["settled_sink_ua"], figures["tolerance_ua"]
+        settle = info["ton"] * 1e6 + figures["settle_time_us"]
         sink.plot(time, -columns["i(vsink)"] * 1e6, linewidth=0.4, color="lightsteelblue", label="sink current")
         sink.plot(ends * 1e6, averages * 1e6, linewidth=0.8, label="over one PRBS7 period")
-        settled, band = figures["settled_sink_ua"], figures["tolerance_ua"]
         sink.axhline(info["mean"] * 1e6, color="grey", linewidth=0.8, label="mean photocurrent")
-        sink.axhspan(settled - band, settled + band, color="green", alpha=0.15, label="settled point and band")
-        settle = (info["ton"] * 1e6 + figures["settle_time_us"])
-        sink.axvline(settle, color="green", linewidth=0.8)
-        sink.set_title(f"PRBS7 at {2 * info['amplitude'] * 1e6:g} uA peak to peak from dark, settled "
-                       f"{figures['settle_time_us']:.2f} us after the light", fontsize=9)
+        sink.set_title(f"{2 * info['amplitude'] * 1e6:g} uA peak to peak PRBS7 from dark, at tt", fontsize=9)
         sink.set_ylabel("sink current (uA)")
         sink.legend(fontsize=7, loc="lower right")
+        near.plot(ends * 1e6, averages * 1e6 - settled, linewidth=0.8, label="over one PRBS7 period")
+        near.axhspan(-band, band, color="green", alpha=0.15, label=f"+-{band:.2f} uA about {settled:.2f} uA")
+        near.set_ylim(-5 * band, 5 * band)
+        near.set_ylabel("from the settled point (uA)")
+        near.set_title(f"settled {figures['settle_time_us']:.2f} us after the light arrives", fontsize=9)
+        near.legend(fontsize=7, loc="lower right")
+        for axis in (sink, near):
+            axis.axvline(settle, color="green", linewidth=0.8)
         windows = acquisition_windows(columns, info)
         top.plot(windows[:, 0] * 1e6, windows[:, 1] * 1e3, ".-", markersize=2, linewidth=0.6, label="vertical eye")
         wrong = windows[:, 2] > 0
@@ -227,7 +232,7 @@ def acquisition():
         top.set_xlabel("time (us)")
         top.set_ylabel("DOUTP - DOUTN eye (mV)")
         top.legend(fontsize=7)
-        for axis in (sink, top):
+        for axis in (sink, near, top):
             axis.grid(True, alpha=0.3)
         last = f"{windows[wrong, 0].max() * 1e6:.2f} us" if wrong.any() else "none"
         print(f"{bench}: settle time {figures['settle_time_us']:.3f} us after the light to "
