@@ -26,20 +26,21 @@ vsink MOUT IN 0
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
 
-* only the sink current, the integrator and the decision nodes are kept
-.save i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn)
+* only the sink current, the integrator, the decision nodes and the tia's output, cascode bias and
+* supply are kept
+.save i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(xdut.x) v(xdut.vcas) v(vt)
 .options method=gear reltol=1e-3 rshunt=1e10 klu
 .control
 set wr_singlescale
 set wr_vecnames
-* every 2 us the run pauses and writes the sink current and the integrator so far, so that a run
+* every 1 us the run pauses and writes the sink current and the integrator so far, so that a run
 * stopped before its end still shows how far the loop got
-let mark = 2u
-let every = 2u
+let mark = 1u
+let every = 1u
 stop when time > $&mark
 tran $&tmax $&tstop 0 $&tmax
 while mark < tstop
-  wrdata acquisition_partial.txt i(vsink) v(MINT)
+  wrdata acquisition_partial.txt i(vsink) v(MINT) v(xdut.x) v(xdut.vcas) v(vt)
   echo "acquisition: written to $&mark s"
   delete all
   let mark = mark + every
@@ -48,7 +49,7 @@ while mark < tstop
   end
   resume
 end
-wrdata acquisition_data.txt i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn)
+wrdata acquisition_data.txt i(vsink) v(MINT) v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(xdut.x) v(xdut.vcas) v(vt)
 echo "tbit $&tbit" > acquisition_info.txt
 echo "ton $&ton" >> acquisition_info.txt
 echo "mean $&imean" >> acquisition_info.txt

@@ -180,12 +180,13 @@ def test_the_table_is_the_period_source_without_breakpoints():
     assert np.count_nonzero(np.diff(level)) == 64
 
 
-def test_the_guard_marks_the_start_of_every_rising_edge():
+def test_the_guard_marks_the_start_of_every_edge():
     guard = (ROOT / "benches/acquisition_data_guard.inc").read_text()
     assert guard == acquisition.guard_text()
     marks = np.array([float(line.split()[1]) for line in guard.splitlines()
                       if line.startswith("+ ") and len(line.split()) == 3 and ")" not in line])[1:-1]
     time, level = table_points((ROOT / "benches/acquisition_data_prbs7.inc").read_text())
-    starts = time[1:-1:2][np.diff(level)[1::2] > 0]
-    assert len(marks) == 32
+    starts = time[1:-1:2]
+    assert len(marks) == 64
     assert np.allclose(marks, starts, rtol=0, atol=1e-15)
+    assert np.all(np.diff(level)[1::2] != 0)
