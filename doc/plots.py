@@ -200,31 +200,42 @@ def acquisition_windows(columns, info):
 
 def acquisition():
     figure, axes = plt.subplots(3, 2, figsize=(9, 7.5), sharex="col")
+    failed = []
     for column, bench in enumerate(("acquisition_data_20", "acquisition_data_500")):
         folder = run_folder(bench, "tt", "records")
         columns = read_wave(folder / "acquisition_data.txt")
         info = read_acquisition_info(folder / "acquisition_info.txt")
-        figures = acquisition_record.measure(folder)
+        try:
+            figures = acquisition_record.measure(folder)
+        except acquisition_record.DataError as error:
+            # a run that stopped early or has not settled is still shown, marked as such
+            figures, reason = None, str(error)
         time = columns["time"] * 1e6
         sink, near, top = axes[:, column]
         ends, averages = acquisition_record.sliding_average(columns["time"], -columns["i(vsink)"],
                                                             PERIOD * info["tbit"])
-        settled, band = figures["settled_sink_ua"], figures["tolerance_ua"]
-        settle = info["ton"] * 1e6 + figures["settle_time_us"]
         sink.plot(time, -columns["i(vsink)"] * 1e6, linewidth=0.4, color="lightsteelblue", label="sink current")
         sink.plot(ends * 1e6, averages * 1e6, linewidth=0.8, label="over one PRBS7 period")
         sink.axhline(info["mean"] * 1e6, color="grey", linewidth=0.8, label="mean photocurrent")
         sink.set_title(f"{2 * info['amplitude'] * 1e6:g} uA peak to peak PRBS7 from dark, at tt", fontsize=9)
         sink.set_ylabel("sink current (uA)")
         sink.legend(fontsize=7, loc="lower right")
-        near.plot(ends * 1e6, averages * 1e6 - settled, linewidth=0.8, label="over one PRBS7 period")
-        near.axhspan(-band, band, color="green", alpha=0.15, label=f"+-{band:.2f} uA about {settled:.2f} uA")
-        near.set_ylim(-5 * band, 5 * band)
-        near.set_ylabel("from the settled point (uA)")
-        near.set_title(f"settled {figures['settle_time_us']:.2f} us after the light arrives", fontsize=9)
-        near.legend(fontsize=7, loc="lower right")
-        for axis in (sink, near):
-            axis.axvline(settle, color="green", linewidth=0.8)
+        if figures is None:
+            near.plot(time, columns["v(mint)"], linewidth=0.8, label="integrator INT")
+            near.set_ylabel("INT (V)")
+            near.set_title(f"no settle time: the run ends at {time[-1]:.2f} us", fontsize=9)
+            near.legend(fontsize=7, loc="lower right")
+        else:
+            settled, band = figures["settled_sink_ua"], figures["tolerance_ua"]
+            settle = info["ton"] * 1e6 + figures["settle_time_us"]
+            near.plot(ends * 1e6, averages * 1e6 - settled, linewidth=0.8, label="over one PRBS7 period")
+            near.axhspan(-band, band, color="green", alpha=0.15, label=f"+-{band:.2f} uA about {settled:.2f} uA")
+            near.set_ylim(-5 * band, 5 * band)
+            near.set_ylabel("from the settled point (uA)")
+            near.set_title(f"settled {figures['settle_time_us']:.2f} us after the light arrives", fontsize=9)
+            near.legend(fontsize=7, loc="lower right")
+            for axis in (sink, near):
+                axis.axvline(settle, color="green", linewidth=0.8)
         windows = acquisition_windows(columns, info)
         top.plot(windows[:, 0] * 1e6, windows[:, 1] * 1e3, ".-", markersize=2, linewidth=0.6, label="vertical eye")
         wrong = windows[:, 2] > 0
@@ -235,6 +246,12 @@ def acquisition():
         for axis in (sink, near, top):
             axis.grid(True, alpha=0.3)
         last = f"{windows[wrong, 0].max() * 1e6:.2f} us" if wrong.any() else "none"
+        if figures is None:
+            failed.append(bench)
+            print(f"{bench}: no settle time ({reason}); the run ends {time[-1]:.3f} us in, with the sink at "
+                  f"{averages[-1] * 1e6:.2f} uA over the last PRBS7 period; {len(windows)} periods judged, "
+                  f"{wrong.sum()} with errors")
+            continue
         print(f"{bench}: settle time {figures['settle_time_us']:.3f} us after the light to "
               f"{settled:.3f} +- {band:.3f} uA (halves {figures['settled_drift_ua']:+.3f} uA apart; mean light "
               f"{figures['mean_light_ua']:g} uA, {figures['run_us']:.2f} us of light); {len(windows)} periods judged, "
@@ -242,6 +259,8 @@ def acquisition():
               f"{windows[-1, 1] * 1e3:.1f} mV")
     figure.tight_layout()
     figure.savefig(FIGURES / "acquisition.png", dpi=100)
+    if failed:
+        raise SystemExit(f"plots: no settle time from {' and '.join(failed)}")
 
 
 def main(argv):
