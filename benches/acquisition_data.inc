@@ -40,6 +40,11 @@ let every = 1u
 stop when time > $&mark
 tran $&tmax $&tstop 0 $&tmax
 while mark < tstop
+  let reached = time[length(time) - 1]
+  if reached < mark
+    echo "acquisition: the run stopped at $&reached s"
+    break
+  end
   wrdata acquisition_partial.txt i(vsink) v(MINT) v(xdut.x) v(xdut.vcas) v(vt)
   echo "acquisition: written to $&mark s"
   delete all

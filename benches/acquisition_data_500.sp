@@ -8,10 +8,11 @@ acquisition of the mean-cancellation loop from dark to prbs7 at 500 uA peak to p
 .include benches/acquisition_data.inc
 
 * until the sink has taken most of the mean, each one of 500 uA saturates Q1 and Q2 (X near
-* 0.27 V), pulls VCAS down by about 0.4 V and swings VT by up to 0.3 V. a step across such a
-* change left Newton unconverged, and the retry from its last iterate never converged again
-* (timestep too small within a few ns at steps of 40 to 100 ps, and at 2.68 us at 50 ps with a
-* breakpoint at each rise). a breakpoint at the start of every edge and the shorter step keep
-* each change small
+* 0.27 V), pulls VCAS down by about 0.4 V and swings VT by up to 0.3 V. at such a change Newton
+* may fail to converge, and with the npn13G2 self-heating on, the retry with a shorter step never
+* converges again: timestep too small within 4 to 17 ns of light at steps of 40 to 100 ps, at
+* 2.68 us with 50 ps and a breakpoint at each rise, and at 2.43 us with 25 ps and a breakpoint at
+* every edge, where this deck stands. with self-heating off in every npn13G2 (scratch copy of the
+* cells), 50 ps steps without breakpoints ran on
 .include benches/acquisition_data_guard.inc
 .end
