@@ -1,12 +1,18 @@
 acquisition of the mean-cancellation loop from dark to prbs7 at 500 uA peak to peak
 .include netlist/receiver.spice
-.param ipk=250u imean=250u ton=200n tstop=4u
+* 20 us of light at a step of at most 25 ps, eight a bit
+.param ipk=250u imean=250u ton=50n tstop=20.05u tmax=25p
 .csparam tstop={tstop}
 .csparam imean={imean}
 .csparam ipk={ipk}
 .include benches/acquisition_data.inc
 
-* a tighter tolerance than the shared deck's, because at 1e-3 the run stopped at 1.59 us with
-* timestep too small in an npn13g2 of the tia while the tia was driven into its clamp
-.options reltol=1e-4
+* until the sink has taken most of the mean, each one of 500 uA saturates Q1 and Q2 (X near
+* 0.27 V), pulls VCAS down by about 0.4 V and swings VT by up to 0.3 V. at such a change Newton
+* may fail to converge, and with the npn13G2 self-heating on, the retry with a shorter step never
+* converges again: timestep too small within 4 to 17 ns of light at steps of 40 to 100 ps, at
+* 2.68 us with 50 ps and a breakpoint at each rise, and at 2.43 us with 25 ps and a breakpoint at
+* every edge, where this deck stands. with self-heating off in every npn13G2 (scratch copy of the
+* cells), 50 ps steps without breakpoints ran on
+.include benches/acquisition_data_guard.inc
 .end
