@@ -163,3 +163,12 @@ Mean-mode PRBS testbenches from the settled point
 - Steps of 10 ps in the overload run read the largest Vce 3.5 to 4 mV low (1.3917 V against 1.3958 V at 5 ps, same start), so that run keeps 5 ps. prbs_mean runs at 10 ps, where the eye moved from 595.90 to 595.56 mV with no error.
 - The records testbench mean_threshold_check stopped at once, because its ``tran`` read a ``tstop`` that was not a control-section parameter. It now declares it.
 - The static calculation and the transients disagree about where the loop settles. At tt and 20 uA pp of plain PRBS7, loop-held transients (scratch runs of a copy of mean_threshold_check) put the zero of the integrator current at -0.011 uA from the midpoint, while the static calculation gives +0.328 uA (+0.406 uA for the start light), and with the loop free the sink drifts by -0.024 uA a period from the calculated start against -0.002 uA from the midpoint. Near equilibrium L2 is high for 64.03 to 64.07 of 127 bits with a mean of +2.1 to +2.4 mV, so the transconductor balances the mean of L2 rather than the time spent high and low that the calculation assumes. At 500 uA pp neither gives a settled point to trust (the sink drifts by about -0.7 uA a period from either start). The prbs_mean rows start from the calculation as planned, and this is open with the loop model, which must take the mean of L2 into account.
+
+Acquisition record with data
+----------------------------
+
+- The 20 uA pp acquisition record did not finish 10 us within 60 minutes. The PRBS7 period source was a repeated PWL that sets two breakpoints at every edge, and after each one ngspice cuts its next step to a tenth, which gave about 10 steps a bit at about 10 ms a step (scratch runs of 0.5 us). The acquisition testbenches now read the same period from a behavioural source with a table of time folded into one period, which sets no breakpoints, with steps of at most 50 ps. The 20 uA run then took 7.9 steps a bit and 2 h 18 min for 20 us of light (commit f17a872).
+- The table source made the 500 uA run stop within 4 to 17 ns of light, because with 40 to 100 ps steps a single step took a whole 500 uA rise and Newton never recovered. A breakpoint at the start of each rise carried the run to 2.68 us (commit a245c52).
+- The 500 uA acquisition from dark stops with timestep too small wherever its steps go. Until the sink has taken most of the mean, every one saturates Q1 and Q2 (X at 0.27 V), pulls VCAS from 1.58 to about 1.1 V and swings VT between 1.81 and 2.25 V. With a breakpoint at every edge and 25 ps steps, Q1 fails at the 2.5 ps step that starts the fall of a two-bit one, at 2.43 us (commit 77b59ce), with KLU and the sparse solver alike, and self-heating off, gmin of 1e-10 and trapezoidal integration each stopped it earlier. The cause is the TIA's saturation, which the follower clamp at F does not prevent, and the record stays open.
+- The acquisition checkpoints kept reporting every mark up to 20 us after the 500 uA run had stopped, because the control loop resumed the stopped analysis at each mark. It now stops at the first mark that the run did not reach.
+- A rerun of the 500 uA record emptied the folder of the run before, because ``signoff sim`` clears its output folder, so runs worth keeping are copied out first.

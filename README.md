@@ -61,9 +61,9 @@ Figures from the sign-off run `signoff run signoff/receiver.toml` of commit b0e2
 
 The drawn cells are signed off on their own by `signoff run signoff/tia.toml` and `signoff run signoff/input_stage.toml`, each SIGNOFF PASS at commit 29da210: zero DRC errors, an LVS match, and the channel's bandwidth with that cell extracted at all five corners.
 
-The list of what is still open, with reasons, is signoff/pending. It holds the stretch row offset_sigma, which is missed, and the cells and the array that are not built or drawn yet.
+The list of what is still open, with reasons, is signoff/pending. It holds the stretch row offset_sigma, which is missed, the cells and the array that are not built or drawn yet, and the 500 uA pp acquisition record.
 
-The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, run at commit 3be5eae), `make trim-temperature` (the threshold of the 30 trimmed mismatch samples at -40 and 105 C, run on the files of commit f124e03), `make psrr` (supply rejection, run at commit 3be5eae), `make strap-resistance` (the noise with tia extracted with wire resistance beside the capacitance-only run, on the files of commit b0e2ecc), `make rssi` (the RSSI transfer at the five corners, on the files of commit b0e2ecc) and `make acquisition` (mean mode from dark to PRBS7 data at 20 and 500 uA pp at tt, which has not run to the end yet and is open in signoff/pending).
+The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, run at commit 3be5eae), `make trim-temperature` (the threshold of the 30 trimmed mismatch samples at -40 and 105 C, run on the files of commit f124e03), `make psrr` (supply rejection, run at commit 3be5eae), `make strap-resistance` (the noise with tia extracted with wire resistance beside the capacitance-only run, on the files of commit b0e2ecc), `make rssi` (the RSSI transfer at the five corners, on the files of commit b0e2ecc) and `make acquisition` (mean mode from dark to PRBS7 data at 20 and 500 uA pp at tt: at 20 uA pp the sink settles in 1.20 us on commit f17a872, and the 500 uA pp run stops at 2.38 us of light because Q1 and Q2 saturate, which stays open in signoff/pending).
 
 ## Tools
 
