@@ -191,9 +191,11 @@ class Session:
         if self.nodesets is None:
             self.command("save all")
         fault = self.attempt(analysis, False, not own_op, settled)
+        if fault is None and self.nodesets is None:
+            # the new process holds no results, so the first analysis runs again there
+            self.anchor()
+            fault = self.attempt(analysis, False, not own_op, settled)
         if fault is None:
-            if self.nodesets is None:
-                self.anchor()
             return
         self.fallbacks.append(analysis)
         self.start(FALLBACK_RELTOL)
@@ -201,8 +203,6 @@ class Session:
         if second is not None:
             raise SimulationError(f"'{analysis}' found no valid solution: {fault}; in a new session at reltol {FALLBACK_RELTOL}: {second}")
         print(f"'{analysis}' needed the fallback, a new session at reltol {FALLBACK_RELTOL}: {fault}")
-        if self.nodesets is None:
-            self.anchor()
 
     def solve(self, analysis, settled=False):
         """An op, dc or tran analysis, whose solution must hold VT where the session found it first,

@@ -172,3 +172,4 @@ Acquisition record with data
 - The 500 uA acquisition from dark stops with timestep too small wherever its steps go. Until the sink has taken most of the mean, every one saturates Q1 and Q2 (X at 0.27 V), pulls VCAS from 1.58 to about 1.1 V and swings VT between 1.81 and 2.25 V. With a breakpoint at every edge and 25 ps steps, Q1 fails at the 2.5 ps step that starts the fall of a two-bit one, at 2.43 us (commit 77b59ce), with KLU and the sparse solver alike, and self-heating off, gmin of 1e-10 and trapezoidal integration each stopped it earlier. The cause is the TIA's saturation, which the follower clamp at F does not prevent, and the record stays open.
 - The acquisition checkpoints kept reporting every mark up to 20 us after the 500 uA run had stopped, because the control loop resumed the stopped analysis at each mark. It now stops at the first mark that the run did not reach.
 - A rerun of the 500 uA record emptied the folder of the run before, because ``signoff sim`` clears its output folder, so runs worth keeping are copied out first.
+- The CI run of commit b9e3190 (46 minutes) lost four figures. The model testbench exited at every corner because the session, after restarting on the nodeset deck, held no results of its first op, and it now runs that op again in the new process (model at tt then met both rows). The testmode run at slow_cold passed signoff's 30-minute limit, because its dark sweeps with TRIM 17 found their first points only by ngspice's transient op and many later points fell back to stepping from scratch (656 s for one sweep). The RSSI sweep at fast_cold and the light raised to the mean at fast_hot, both with the loop closed, found no operating point in either try. A closed mean loop solved from scratch remains a hazard, and these rows are open in the pending list.
