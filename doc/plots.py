@@ -168,14 +168,6 @@ def rssi():
     figure.savefig(FIGURES / "rssi.png", dpi=100)
 
 
-def read_acquisition_info(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, value = line.split()
-        values[name] = float(value)
-    return values
-
-
 def acquisition_windows(columns, info):
     """Vertical eye and errors at DOUTP - DOUTN over each PRBS7 period after the light turns on.
 
@@ -204,7 +196,7 @@ def acquisition():
     for column, bench in enumerate(("acquisition_data_20", "acquisition_data_500")):
         folder = run_folder(bench, "tt", "records")
         columns = read_wave(folder / "acquisition_data.txt")
-        info = read_acquisition_info(folder / "acquisition_info.txt")
+        info = acquisition_record.read_info(folder / "acquisition_info.txt")
         try:
             figures = acquisition_record.measure(folder)
         except acquisition_record.DataError as error:

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from perlane.eye import DataError, read_wave
+from perlane.eye import DataError, read_numbers, read_wave
 from perlane.prbs import PERIOD, prbs7
 
 # the bit time and edge of the acquisition testbenches' table source, which takes literal points
@@ -180,22 +180,7 @@ def guard_text():
 
 def read_info(path):
     """tbit, ton, mean and amplitude as the acquisition deck echoed them."""
-    found = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"cannot read {path}: {error.strerror}") from error
-    for line in lines:
-        words = line.split()
-        if len(words) != 2:
-            raise DataError(f"{path}: unreadable line {line!r}")
-        try:
-            found[words[0].lower()] = float(words[1])
-        except ValueError:
-            raise DataError(f"{path}: unreadable number in {line!r}") from None
-    missing = {"tbit", "ton", "mean", "amplitude"} - found.keys()
-    if missing:
-        raise DataError(f"{path}: missing {', '.join(sorted(missing))}")
+    found = read_numbers(path, ("tbit", "ton", "mean", "amplitude"))
     if found["tbit"] <= 0 or found["ton"] < 0:
         raise DataError(f"{path}: tbit must be positive and ton not negative")
     return found

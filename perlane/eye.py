@@ -39,8 +39,8 @@ def read_wave(path):
     return columns
 
 
-def read_info(path):
-    """tbit, lead and bits as the deck echoed them."""
+def read_numbers(path, required):
+    """The name and number pairs that a deck echoed, one a line, with every required name present."""
     found = {}
     try:
         lines = Path(path).read_text().splitlines()
@@ -54,9 +54,15 @@ def read_info(path):
             found[words[0].lower()] = float(words[1])
         except ValueError:
             raise DataError(f"{path}: unreadable number in {line!r}") from None
-    missing = {"tbit", "lead", "bits"} - found.keys()
+    missing = set(required) - found.keys()
     if missing:
         raise DataError(f"{path}: missing {', '.join(sorted(missing))}")
+    return found
+
+
+def read_info(path):
+    """tbit, lead and bits as the deck echoed them."""
+    found = read_numbers(path, ("tbit", "lead", "bits"))
     if found["tbit"] <= 0 or found["lead"] < 0 or found["bits"] < 1:
         raise DataError(f"{path}: tbit, lead or bits out of range")
     for name in ("lead", "bits"):
