@@ -20,7 +20,9 @@ TBIT = 200e-12
 TEDGE = 25e-12
 AMPLITUDE = 10e-6
 DATA_MEAN = 10e-6
-RSSI_SWEEP = (5e-6, 250e-6, 5e-6)
+# 1 uA steps, because with the loop closed a step from 5 to 10 uA lost the continuation at fast_cold
+# and the point then failed from scratch, where 1 uA steps followed the loop to 250 uA
+RSSI_SWEEP = (5e-6, 250e-6, 1e-6)
 STATIC_SWEEP = (-20e-6, 40e-6, 0.2e-6)
 HARMONICS = 512
 HOLD_SPAN = 0.03

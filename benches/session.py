@@ -62,8 +62,6 @@ class Session:
         self.ac_sources = {}
         self.resistors = {}
         self.waves = {}
-        self.text = deck
-        self.nodesets = None
         self.process = None
         self.vt = None
         self.analyses = 0
@@ -157,44 +155,12 @@ class Session:
             return str(error)
         return None
 
-    def anchor(self):
-        """Every node of the solution just found as a nodeset of the deck, in a new process.
-
-        Later operating points from scratch then start Newton from the channel's own bias instead of
-        from zero. The replay of a threshold sweep at tt that failed every stepping method from the
-        dark with TRIM 17 solved with nodesets from the op at TRIM 32, with the bias core's nodes alone
-        or with every node."""
-        self.nodesets = {}
-        for line in self.command("print all"):
-            name, _, value = line.partition(" = ")
-            name = name.strip()
-            if not value or any(mark in name for mark in "#(@:"):
-                continue
-            try:
-                self.nodesets[name] = float(value)
-            except ValueError:
-                raise SimulationError(f"unreadable node voltage: {line}") from None
-        if "vt" not in self.nodesets:
-            raise SimulationError(f"no node voltages printed after the first operating point of {self.name}")
-        lines = self.text.rstrip().splitlines()
-        if lines[-1].strip().lower() != ".end":
-            raise SimulationError(f"{self.deck.name} does not end with .end")
-        nodesets = [f".nodeset v({name})={value:.6g}" for name, value in self.nodesets.items()]
-        self.deck.write_text("\n".join(lines[:-1] + nodesets + [".end"]) + "\n")
-        self.start()
-
     def run(self, analysis, own_op, settled=False):
         self.analyses += 1
         if self.reltol != RELTOL:
             self.start()
         self.reset()
-        if self.nodesets is None:
-            self.command("save all")
         fault = self.attempt(analysis, False, not own_op, settled)
-        if fault is None and self.nodesets is None:
-            # the new process holds no results, so the first analysis runs again there
-            self.anchor()
-            fault = self.attempt(analysis, False, not own_op, settled)
         if fault is None:
             return
         self.fallbacks.append(analysis)

@@ -83,9 +83,10 @@ class Channel(Session):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         header, self.temp_c = corner_header(folder, name, temp_c)
         deck = DECK.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                           pins=pin_sources("TDAC", 32, wave=True) + "\n" + pin_sources("TRIM", 32),
+                           pins=pin_sources("TDAC", 32, wave=True) + "\n" + pin_sources("TRIM", 32, wave=True),
                            mean_parts=mean_parts)
         super().__init__(folder, name, deck)
+        self.trim = 32
         self.solve("op")
 
     def set_pins(self, test=None, tdac=None, trim=None, mean=None):
@@ -93,6 +94,8 @@ class Channel(Session):
             self.alter("vtest", self.vdd if test else 0)
         if mean is not None:
             self.alter("vmean", self.vdd if mean else 0)
+        if trim is not None:
+            self.trim = int(trim)
         for pin, code in (("tdac", tdac), ("trim", trim)):
             if code is not None:
                 for bit in range(6):
@@ -129,15 +132,26 @@ class Channel(Session):
         while the same code with TEST low, the DAC output parked, solved at once. So each read starts
         parked at code 32, the state that every threshold sweep starts from, and sets the code while
         it raises the pin, as a tester does, so the time step follows the switching. In a
-        replay at tt the current at code 63 stayed within 0.15 % of its DC value from 300 ns to 2 us."""
+        replay at tt the current at code 63 stayed within 0.15 % of its DC value from 300 ns to 2 us.
+
+        TRIM steps from 32 to its code with the test DAC, so every read starts from the session's
+        first state. An operating point from scratch with TRIM at 17 or below at slow_cold failed
+        Newton and every stepping method, and found its solution only by ngspice's transient op."""
         self.set_pins(test=False, tdac=32)
         for bit in range(6):
-            start = self.vdd if 32 >> bit & 1 else 0
-            end = self.vdd if code >> bit & 1 else 0
-            self.alter_wave(f"vtdac{bit}", f"0 {start} 5n {start} 10n {end}")
+            for pin, target in (("tdac", code), ("trim", self.trim)):
+                start = self.vdd if 32 >> bit & 1 else 0
+                end = self.vdd if target >> bit & 1 else 0
+                self.alter_wave(f"v{pin}{bit}", f"0 {start} 5n {start} 10n {end}")
         self.solve(f"tran {READ_STEP} {READ_TIME} 0 {READ_MAX_STEP}", settled=True)
         self.command(f"let last = length({self.probe}) - 1")
-        return [self.value(f"({expression})[last]") for expression in expressions]
+        values = [self.value(f"({expression})[last]") for expression in expressions]
+
+        # TRIM held flat again, because with its step left in place the dc sweeps that followed lost
+        # their continuation at every point at slow_cold
+        for bit in range(6):
+            self.alter_wave(f"vtrim{bit}", f"0 {self.vdd if self.trim >> bit & 1 else 0}")
+        return values
 
     def read_code(self, code):
         return int(self.raise_test(code, "v(DOUTP)-v(DOUTN)")[0] > 0)

@@ -1,16 +1,23 @@
-"""Production flow of one mismatch sample: wafer-test LSB, test-mode read, trim, threshold after trim."""
+"""Production flow of one mismatch sample: wafer-test LSB, test-mode read, trim, threshold after trim,
+and then the same die in mean-cancellation mode."""
 
 import os
 import sys
 from pathlib import Path
 
+from mean import MEAN_PARTS, open_loop, rssi, threshold
 from session import SimulationError, report_fallbacks
 from testmode import Channel, production_read
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from perlane import meanloop, model  # noqa: E402
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    channel = Channel(folder, "trim")
+    channel = Channel(folder, "trim", mean_parts=MEAN_PARTS)
     try:
         untrimmed, predicted, trim_read, trim_new = production_read(channel, folder)
         if predicted is not None:
@@ -25,9 +32,18 @@ def main():
         # a die that the script could not read gets no figure, so its row fails
         if predicted is not None:
             print(f"testmode_error_ua = {testmode_error:.5f}")
+
+        # the trimmed die in mean mode, in the same session
+        channel.set_pins(trim=trim_new, mean=True)
+        fraction, gate, sink = rssi(channel, folder)
+        open_loop(channel, gate, sink)
+        error, plain_error = threshold(channel)
+        print(f"rssi_error = {fraction:.5f}")
+        print(f"mean_threshold_ua = {error * 1e6:.5f}")
+        print(f"mean_threshold_prbs7_ua = {plain_error * 1e6:.5f}")
         return 0
-    except SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
+    except (SimulationError, meanloop.DataError, model.ModelError) as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
         channel.close()

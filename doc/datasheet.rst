@@ -438,7 +438,7 @@ Exit status  Meaning
 
 The testmode and trim testbenches call the same script. In simulation each read is noise-free, so the testbenches find the toggle point by successive approximation (codes 0 and 63, then bisection, about eight codes a read) instead of stepping all 64 codes, and hand the script the codes they read.
 
-The trim testbench follows the production flow on each mismatch sample. It measures that die's test DAC full scale, makes the test-mode read with that LSB, compares the predicted threshold with the one found by sweeping the photocurrent, and then trims. The testmode testbench runs at every corner without mismatch and moves the threshold to about +3 and -3 uA with TRIM. Each operating point in these testbenches is solved from scratch, and one that fails, or whose VT moves more than 10 mV from the session's first solution, is solved again in a new ngspice session with the same pin settings.
+The trim testbench follows the production flow on each mismatch sample. It measures that die's test DAC full scale, makes the test-mode read with that LSB, compares the predicted threshold with the one found by sweeping the photocurrent, and then trims. It then raises MEAN on the trimmed die in the same ngspice session and gives the mean-mode threshold and RSSI rows their figures, so that each sample is trimmed once. The testmode testbench runs at every corner without mismatch and moves the threshold to about +3 and -3 uA with TRIM. Each test-mode read is a 300 ns transient that starts from TEST low, the test DAC parked at code 32 and TRIM at 32, and steps both codes 5 ns in and raises TEST 20 ns in, as a tester does. Each DC analysis starts from scratch on a reset circuit. One that fails, or whose VT moves more than 10 mV from the session's first solution, is run once more in a new ngspice process at a relative tolerance of 1e-3, and every command testbench prints how many analyses needed that fallback.
 
 Trim over temperature
 ~~~~~~~~~~~~~~~~~~~~~

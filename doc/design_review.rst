@@ -201,8 +201,8 @@ The landed channel with mean_loop, the follower clamp and their testbenches was 
    * - R24
      - Mismatch sample 22's test-mode op at tt (TEST high, TDAC 45, TRIM 16, MEAN low, no light) failed every stepping method after a self-heating NaN, and solved with ``selft=0`` on the six CML devices. The session's twelve attempts cost about 50 s each, lost the sample in CI and took CI to 46 minutes.
      - serious
-     - Three causes, each found in replays (Design failures, section Operating points from scratch). The output_buffer pair near balance has an electrothermal loop gain of about 0.6, so the DC testbenches run the CML pairs without self-heating, which leaves the threshold where it is because both devices of a pair sit at the same temperature there. A fresh op with the test DAC sourcing its large codes failed apart from self-heating, so each test-mode read raises TEST in a transient from the parked DAC. State left by earlier analyses steered later ops into false states, so the session resets the circuit before each analysis. One fallback, a new ngspice process, is left.
-     - the fallback count that every command testbench prints, zero in the CI run; the mean testbench run twice at tt with 30 samples
+     - Three causes, each found in replays (Design failures, section Operating points from scratch). The output_buffer pair near balance has an electrothermal loop gain of about 0.6, so the DC testbenches run the CML pairs without self-heating, which leaves the threshold where it is because both devices of a pair sit at the same temperature there. A fresh op with the test DAC sourcing its large codes failed apart from self-heating, so each test-mode read raises TEST in a transient from the parked DAC. State left by earlier analyses steered later ops into false states, so the session resets the circuit before each analysis. With MEAN low the RSSI copy carried no current and its nodes floated, which broke the continuation of dc sweeps, so a switched keep-alive of about 1 uA holds it on while MEAN is low. Reads start from TRIM 32 and step TRIM with the code, and the closed-loop RSSI sweep steps by 1 uA. One fallback, a new ngspice process, is left.
+     - the fallback count that every command testbench prints, zero in the CI run; the trim testbench, which also runs each trimmed sample in mean mode, run twice at tt with 30 samples
    * - R25
      - The loop balances time high against time low, so a mark density off by dm moves the threshold by about 4.4 to 6.3 dm Ipp, and scrambled data over a loop time constant of 0.2 to 0.5 us wanders by about 5 % of Ipp.
      - serious

@@ -149,11 +149,15 @@ Operating points from scratch
 Every op and the first point of every dc sweep in the session testbenches starts from scratch, and the mean-mode work had left those analyses solving only on some of twelve stepping and ramp attempts. The failing cases were replayed alone in ngspice batch runs from the decks that ``signoff sim`` wrote at commit fe22690, one change at a time.
 
 - Mismatch sample 22's test-mode read at tt (TEST high, TDAC 45, TRIM 16, MEAN low, no light) failed every stepping method and ngspice's transient op after "The temperature limiting function received NaN", also as the only op of a run, also with ``noopiter``, with gmin stepping skipped and with 20 gmin steps. It solved at the first Newton run with ``selft=0`` on every npn13G2 (a scratch copy of the kit's HBT model file) and with ``selft=0`` on the output_buffer pair alone, but not with it on the limiter_stage pairs alone or without the RSSI copy branch. DOUTP - DOUTN was -32 mV there, inside the buffer's linear range. Near balance each buffer device carries about 1.6 mA at 0.9 V with about 6.1 kK/W (Nx=2), so the pair's electrothermal loop gain is about 0.6 at tt (2 mV/K of Vbe, 62 mS of gm), and Newton from scratch drives the thermal nodes until the model's temperature leaves its range. The testbenches that decide at DC (testmode, trim, trim_temperature, mean, model) now set the channel's ``selfheat`` parameter to 0, which runs the limiter_stage and output_buffer pairs without self-heating. At the decision point both devices of a pair carry the same current and sit at the same temperature, so the threshold does not move, and every transient and plain deck keeps self-heating on.
-- With the pairs isothermal, the testmode runs at tt and fast_cold and two of 30 trim samples still failed at TDAC 63 (and 59 and 49) with TEST high. In replays at fast_cold, each as the only op of a run, TDAC 0 with TEST high, TDAC 63 with TEST low, TDAC 31 and +3.7 uA of light with TEST low all solved at once, TDAC 62 needed ngspice's transient op, the channel without mean_loop needed true gmin stepping, and with ``selft=0`` on every npn13G2 gmin and source stepping still failed at TDAC 63. So a fresh op with the test DAC sourcing its large codes into IN is hard for ngspice apart from self-heating. A DC sweep of TEST from low to high, tried next, lost its continuation where the enable inverter switches (TEST near 1.6 V) and at fast_cold settled in a state whose VT alternated between 2.08 and 2.11 V from point to point. Each test-mode read is now a 500 ns transient whose operating point has TEST low, the DAC output parked, and in which TEST rises after 5 ns, as on a tester, so the time step follows the switching. In a replay at tt the DAC current at code 63 stayed within 0.15 % of its DC value from 300 ns to 2 us. The wafer-test LSB reads codes 0 and 63 the same way.
+- With the pairs isothermal, the testmode runs at tt and fast_cold and two of 30 trim samples still failed at TDAC 63 (and 59 and 49) with TEST high. In replays at fast_cold, each as the only op of a run, TDAC 0 with TEST high, TDAC 63 with TEST low, TDAC 31 and +3.7 uA of light with TEST low all solved at once, TDAC 62 needed ngspice's transient op, the channel without mean_loop needed true gmin stepping, and with ``selft=0`` on every npn13G2 gmin and source stepping still failed at TDAC 63. So a fresh op with the test DAC sourcing its large codes into IN is hard for ngspice apart from self-heating. A DC sweep of TEST from low to high, tried next, lost its continuation where the enable inverter switches (TEST near 1.6 V) and at fast_cold settled in a state whose VT alternated between 2.08 and 2.11 V from point to point. Each test-mode read is now a 300 ns transient whose operating point has TEST low, the DAC output parked, and in which TEST rises after 5 ns, as on a tester, so the time step follows the switching. In a replay at tt the DAC current at code 63 stayed within 0.15 % of its DC value from 300 ns to 2 us. The wafer-test LSB reads codes 0 and 63 the same way.
 - In a DC decision the transconductor of mean_loop steers its whole tail to one side, and the other side's two mirrors carried no current, so their gates were defined by leakage alone. In the fast_cold replay at TDAC 63 the channel then failed ngspice's transient op as well, and with a keep-alive sink of about 1 uA on each side the transient op solved. The sinks stay, so that no node of the cell floats in either decision.
 - The testmode run at tt then failed its first threshold sweep after the test-mode reads, with VT at 2.29 V over the whole sweep. A batch replay of the session's commands gave the same false state, and with a ``reset`` of the circuit and the sources set again before the sweep it gave VT at 2.0877 V, as a new ngspice process does. A fresh op is therefore not fresh inside a session: state left by the earlier analyses steers it. The session now resets the circuit before every analysis.
 - Some states still failed from scratch in a new process too, each time at the same point: the dark coarse sweep with TRIM 17 at tt and at slow_cold, the fine sweep near the threshold at fast_cold, a read at fast_hot while the code and TEST switched together, and the RSSI sweep with MEAN high at tt. The replay of the tt sweep solved with nodesets taken from the op at TRIM 32, with every node or with the bias core's nodes alone. The session now reads every node of its first solution and restarts on the deck with those nodes as nodesets, so that each later op starts Newton from the channel's own bias, and a read now sets its code 5 ns in and raises TEST 20 ns in, as two separate events. The one fallback left is the same analysis in a new process at a relative tolerance of 1e-3, which changes Newton's path while the solution moves by less than 1e-10 V. The twelve tolerance, shunt and supply-ramp attempts are gone, and every command testbench prints how many analyses needed the fallback.
 - With the test-mode reads as transients, the testmode runs at fast_hot and slow_hot stopped with timestep too small at the bias core's QA (or QCAS1) 0.6 to 1.2 ns after TEST began to rise, at TRIM 17, in the session and in a new process alike. In a replay at fast_hot the same read passed with gear integration alone and with a 50 ns edge alone, but failed with both, so the outcome was a matter of chance. With ``selft=0`` on QA and the eight QB devices of the PTAT core it passed in all four variants. QA rises by at most 0.25 K (about 36 uA at 0.6 V at fast_hot) and each QB by 0.03 K, so the core now runs without self-heating, with the rise beside the devices. A later read at fast_hot stopped the same way at the VCAS diode QCAS1 while TEST rose, and with that fixed another still stopped at QA 0.7 ns into the TEST edge. Its replay passed with gear integration, with the 5 ns edge and with a 100 ns edge, and failed with trapezoidal steps at both, so the session runs its transients with gear, as the PRBS testbenches do. The four VCAS and VCASR diodes rise by about 1 K, which moves VCAS by about 4 mV, and no figure sees that through the cascodes, so they run without self-heating too. Earlier, ``selft=0`` on the core alone had not cured the CML case above, which has its own cause.
+- The CI run of commit b9e3190 lost the testmode figure at slow_cold, where the dark coarse sweep with TRIM 17 took 656 s. Its batch replay (the deck that run wrote, TRIM 17, 57 points) took 111 s, and each of its first nine points failed the continuation and every stepping method and was solved from scratch by ngspice's transient op. Over those points the RSSI copy's drain R0 took 1.34 to 1.45 V and the mirror node Q2 2.58 V, and from the tenth point on they sat at 0.89 and 1.25 V and the continuation held. With MEAN low the discharged integrator leaves the copy, its cascode and the RSSI mirror without current, so those nodes were set by leakage alone. With an ideal 1 uA sink on R0 the same sweep took 13 s and needed the transient op at its first point only. mean_loop now sinks about 1 uA from R0 through a switch on MEANB, which is off in mean mode so that it never reads as RSSI, and the testmode run at slow_cold then took 7 minutes with no fallback and met its row (0.0210 uA).
+- The operating point with TRIM at 17 or below at slow_cold still failed Newton and every stepping method and was found by the transient op alone, in replays with TRIM 15, 16 and 17 (18, 24, 31, 32 and 33 solved), with self-heating off on every npn13G2 too, and with or without nodesets. Removing mean_loop, its feedforward resistors and capacitors, or the follower clamps, or putting an ideal 3 uA source for the trim DAC, each let it solve, so no single device carries the fault. The test-mode reads therefore start from TRIM 32, the session's first state, and step TRIM to its code 5 ns in, with the test DAC code. While the step stayed in the TRIM sources, the dc sweeps that followed the reads lost their continuation at every point (295 s for one sweep), so TRIM is held flat again after each read. The threshold sweeps at TRIM 17 still find their first point by the transient op, in about 12 s.
+- With the RSSI copy kept alive, the nodesets that the session had taken from its first solution only slowed it down. In a batch replay of a trim sample's first op at tt the op took 5.1 s with them and 1.8 s without, and in the session 8.4 s against 1.4 s, both through ngspice's dynamic gmin stepping. The session now runs without nodesets. Two trim samples gave the same figures to the printed digit with and without them, and the testmode figure at slow_cold moved from 0.02101 to 0.02095 uA.
+- The RSSI sweep at fast_cold (MEAN high, the loop closed, 5 uA steps) lost its continuation at its second point, and that point then failed from scratch in both tries. A batch replay failed the same way. With 1 uA steps the replay ran to 250 uA, the first point by the transient op, and with self-heating off on the tia, on input_stage or on the bias core alone it ran too, so again no single device decided it. The closed loop's gain through the comparator makes a 5 uA step too long for Newton, and the sweep now steps by 1 uA. The mean testbench at fast_cold then met its row (0.0403 of the allowed error) with no fallback.
 
 Mean-mode PRBS testbenches from the settled point
 -------------------------------------------------

@@ -76,6 +76,12 @@ xmsink IN GATE GND GND sg13_hv_nmos w=5u l=1u ng=2
 * rssi copy, its drain held at the potential of in
 xmcopy R0 GATE GND GND sg13_hv_nmos w=5u l=1u ng=2
 xmcas R1 RG R0 GND sg13_hv_nmos w=10u l=0.5u
+* keep-alive of about 1 uA through the copy while MEAN is low. the discharged integrator leaves the
+* copy, its cascode and the rssi mirror without current, and their nodes then took a different
+* value at every point of a dc sweep and stopped its continuation. it is off in mean mode, where it
+* would read as rssi
+xmkr KR VBN GND GND sg13_lv_nmos w=1u l=10u
+xmkrs R0 MEANB KR GND sg13_hv_nmos w=1u l=1u
 
 * cascode amplifier, pmos followers shift both inputs up to the nmos pair. the follower senses
 * in itself, not inr, because a gate on inr left the channel's operating point unsolved at
