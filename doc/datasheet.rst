@@ -290,12 +290,13 @@ TIA follower sinks                                 0.83        0.76
 regulator tail                                     1.02        1.05
 mean_loop transconductor tail, below its cascode   0.58        0.49
 mean_loop bias and keep-alive sinks                0.70        0.62
+mean_loop RSSI copy keep-alive sink                0.83        0.78
 mean_loop RSSI amplifier tail                      1.15        1.19
 mean_loop LV PMOS mirrors, source-drain            0.63        0.97
 VBN diode                                          0.46        0.47
 =================================================  ==========  ===========
 
-The transconductor's pair sits with its common source near 1.0 V, and its tail reaches it through an HV cascode on VCAS (mean_loop), as the cell's bias branches do.
+The RSSI copy's keep-alive sink, which conducts only with MEAN low, was added later, and its row comes from the same operating points on the files of commit cd18d6a (scratch runs). The transconductor's pair sits with its common source near 1.0 V, and its tail reaches it through an HV cascode on VCAS (mean_loop), as the cell's bias branches do.
 
 Q1 collector current
 --------------------
