@@ -157,6 +157,7 @@ Every op and the first point of every dc sweep in the session testbenches starts
 - The CI run of commit b9e3190 lost the testmode figure at slow_cold, where the dark coarse sweep with TRIM 17 took 656 s. Its batch replay (the deck that run wrote, TRIM 17, 57 points) took 111 s, and each of its first nine points failed the continuation and every stepping method and was solved from scratch by ngspice's transient op. Over those points the RSSI copy's drain R0 took 1.34 to 1.45 V and the mirror node Q2 2.58 V, and from the tenth point on they sat at 0.89 and 1.25 V and the continuation held. With MEAN low the discharged integrator leaves the copy, its cascode and the RSSI mirror without current, so those nodes were set by leakage alone. With an ideal 1 uA sink on R0 the same sweep took 13 s and needed the transient op at its first point only. mean_loop now sinks about 1 uA from R0 through a switch on MEANB, which is off in mean mode so that it never reads as RSSI, and the testmode run at slow_cold then took 7 minutes with no fallback and met its row (0.0210 uA).
 - The operating point with TRIM at 17 or below at slow_cold still failed Newton and every stepping method and was found by the transient op alone, in replays with TRIM 15, 16 and 17 (18, 24, 31, 32 and 33 solved), with self-heating off on every npn13G2 too, and with or without nodesets. Removing mean_loop, its feedforward resistors and capacitors, or the follower clamps, or putting an ideal 3 uA source for the trim DAC, each let it solve, so no single device carries the fault. The test-mode reads therefore start from TRIM 32, the session's first state, and step TRIM to its code 5 ns in, with the test DAC code. While the step stayed in the TRIM sources, the dc sweeps that followed the reads lost their continuation at every point (295 s for one sweep), so TRIM is held flat again after each read. The threshold sweeps at TRIM 17 still find their first point by the transient op, in about 12 s.
 - With the RSSI copy kept alive, the nodesets that the session had taken from its first solution only slowed it down. In a batch replay of a trim sample's first op at tt the op took 5.1 s with them and 1.8 s without, and in the session 8.4 s against 1.4 s, both through ngspice's dynamic gmin stepping. The session now runs without nodesets. Two trim samples gave the same figures to the printed digit with and without them, and the testmode figure at slow_cold moved from 0.02101 to 0.02095 uA.
+- Turning self-heating off moves figures a little, and the cure was checked at the worst corner of each affected row against a scratch copy with self-heating on in the bias core and VCAS diodes and, for test mode, on the CML pairs too (``signoff sim`` on the files of commit cd18d6a, one corner each). The comparator eye at slow_cold is 477.97 mV against 475.84 mV with self-heating, and the supply power 34.81 against 34.65 mW. At slow_hot, 3.6 V and 105 C the Vce rows read 1.1791, 1.4624 and 1.4685 V against 1.1767, 1.4605 and 1.4665 V, so the model without self-heating in the bias is about 2 mV pessimistic. The test-mode error at fast_hot is 0.0860 uA against 0.0834 uA with every device self-heating, and that run needed no fallback either, so after the fixes above the CML pairs' self-heating no longer decides whether a DC operating point is found. The DC testbenches keep the pairs isothermal, because their threshold does not depend on it and the 30 mismatch samples were not rerun with it on.
 - The RSSI sweep at fast_cold (MEAN high, the loop closed, 5 uA steps) lost its continuation at its second point, and that point then failed from scratch in both tries. A batch replay failed the same way. With 1 uA steps the replay ran to 250 uA, the first point by the transient op, and with self-heating off on the tia, on input_stage or on the bias core alone it ran too, so again no single device decided it. The closed loop's gain through the comparator makes a 5 uA step too long for Newton, and the sweep now steps by 1 uA. The mean testbench at fast_cold then met its row (0.0403 of the allowed error) with no fallback.
 
 Mean-mode PRBS testbenches from the settled point
