@@ -159,6 +159,7 @@ Every op and the first point of every dc sweep in the session testbenches starts
 - With the RSSI copy kept alive, the nodesets that the session had taken from its first solution only slowed it down. In a batch replay of a trim sample's first op at tt the op took 5.1 s with them and 1.8 s without, and in the session 8.4 s against 1.4 s, both through ngspice's dynamic gmin stepping. The session now runs without nodesets. Two trim samples gave the same figures to the printed digit with and without them, and the testmode figure at slow_cold moved from 0.02101 to 0.02095 uA.
 - Turning self-heating off moves figures a little, and the cure was checked at the worst corner of each affected row against a scratch copy with self-heating on in the bias core and VCAS diodes and, for test mode, on the CML pairs too (``signoff sim`` on the files of commit cd18d6a, one corner each). The comparator eye at slow_cold is 477.97 mV against 475.84 mV with self-heating, and the supply power 34.81 against 34.65 mW. At slow_hot, 3.6 V and 105 C the Vce rows read 1.1791, 1.4624 and 1.4685 V against 1.1767, 1.4605 and 1.4665 V, so the model without self-heating in the bias is about 2 mV pessimistic. The test-mode error at fast_hot is 0.0860 uA against 0.0834 uA with every device self-heating, and that run needed no fallback either, so after the fixes above the CML pairs' self-heating no longer decides whether a DC operating point is found. The DC testbenches keep the pairs isothermal, because their threshold does not depend on it and the 30 mismatch samples were not rerun with it on.
 - The RSSI sweep at fast_cold (MEAN high, the loop closed, 5 uA steps) lost its continuation at its second point, and that point then failed from scratch in both tries. A batch replay failed the same way. With 1 uA steps the replay ran to 250 uA, the first point by the transient op, and with self-heating off on the tia, on input_stage or on the bias core alone it ran too, so again no single device decided it. The closed loop's gain through the comparator makes a 5 uA step too long for Newton, and the sweep now steps by 1 uA. The mean testbench at fast_cold then met its row (0.0403 of the allowed error) with no fallback.
+- With these changes two runs of ``signoff sim signoff/receiver.toml trim --corner tt --samples 30 -j 3`` on the files of commit f401f95, about 18 minutes each, printed the same figures for every sample, the mean-mode threshold and RSSI error included, and no analysis of either needed the fallback. All 30 samples met the trim, test-mode, mean-mode threshold and RSSI rows. The two devices added to mean_loop move the fixed-seed mismatch draw of every device after them, so sample 1's RSSI error went from 0.871 to 0.976 of its allowance with its trim code and mean-mode threshold unchanged.
 
 Mean-mode PRBS testbenches from the settled point
 -------------------------------------------------
