@@ -25,32 +25,50 @@ FINE_SPAN = 8e-6
 FINE_STEP = 0.25e-6
 FINE_FRACTION = 0.02
 COARSE_FRACTION = 0.04
-# light steps from dark to the data's mean with the loop closed
-RAISE_STEPS = 5
+# sink gate sweep with the light following the sink
+GATE_SWEEP = (0.3, 2.0, 0.025)
 # the transimpedance is fitted over this fraction of the half amplitude about the mean
 SLOPE_FRACTION = 0.1
 
 
-def hold_loop(channel, mean, gate=None):
-    """Raise the light to the data's mean with the loop closed, then hold the sink gate and the integrator.
+# a light source that follows the sink current while vtrack is at 1, so that the tia stays balanced
+# whatever the held gate; at 0 it carries nothing and has no small-signal gain
+PARTS = MEAN_PARTS + """
+vtrack TRACK GND dc 0
+btrack VPD PDA i = v(TRACK)*max(-i(vsink), 0)"""
 
-    They are held where the loop settled, or at gate when given. Returns the held voltage."""
-    channel.alter_resistor("rlink", CLOSED)
-    channel.alter_resistor("rgate", OPEN)
-    channel.alter_resistor("rint", OPEN)
-    channel.solve(f"dc ipd 0 {mean} {mean / RAISE_STEPS}")
-    light, settled, sink = channel.table("v(MINT)", "i(vsink)")[-1]
-    if abs(light - mean) > 1e-3 * mean:
-        raise SimulationError(f"the light sweep ends at {light:.4g} A, not at {mean:.4g} A")
-    held = settled if gate is None else gate
+
+def settled_gate(channel, mean):
+    """Sink gate voltage at which the sink takes the data's mean, found with the loop held.
+
+    Raising the light from the dark with the loop closed failed at fast_hot. In the dark the sink
+    carries no current and the comparator chain and transconductor are steered to one side, so no
+    device defines MINT, and the point at 50 uA was found neither from there nor from scratch. With
+    MINT and the gate held and the light following the sink, the TIA stays balanced at every point
+    of the sweep. The closed loop settles where the held integrator current is zero, which the static
+    sweeps find themselves, so the gate need only put the sink at the mean."""
+    hold_loop(channel, 0, GATE_SWEEP[0])
+    channel.alter("vtrack", 1)
+    channel.solve("dc vhold {} {} {}".format(*GATE_SWEEP))
+    gate, sink = channel.table("-i(vsink)").T
+    channel.alter("vtrack", 0)
+    above = np.nonzero(sink >= mean)[0]
+    if above.size == 0 or above[0] == 0 or sink[above[0] - 1] <= 0:
+        raise SimulationError(f"the sink takes {sink.max() * 1e6:.4g} uA at most from {gate[0]:g} to {gate[-1]:g} V, "
+                              f"not the mean of {mean * 1e6:.4g} uA")
+    index = above[0]
+    # log interpolation, because the small means put the sink below threshold
+    fraction = np.log(mean / sink[index - 1]) / np.log(sink[index] / sink[index - 1])
+    return gate[index - 1] + fraction * (gate[index] - gate[index - 1])
+
+
+def hold_loop(channel, mean, gate):
+    """Hold the sink gate and the integrator at gate, with the light at the data's mean."""
     channel.alter("ipd", mean)
-    channel.alter("vhold", held)
+    channel.alter("vhold", gate)
     channel.alter_resistor("rlink", OPEN)
     channel.alter_resistor("rgate", CLOSED)
     channel.alter_resistor("rint", CLOSED)
-    print(f"loop closed at {mean * 1e6:.4f} uA of light with the sink at {-sink * 1e6:.4f} uA and its gate at "
-          f"{settled:.5f} V, held at {held:.5f} V")
-    return held
 
 
 def data_wave(channel, mean, amplitude, bits):
@@ -86,10 +104,15 @@ def sweep_plan(mean, wave, amplitude):
     return [(mean - below * fine, mean + above * fine, fine), (mean, high, coarse), (mean, low, -coarse)]
 
 
-def held_channel(folder, name, mean, gate=None):
-    channel = Channel(folder, name, None, MEAN_PARTS)
+def held_channel(folder, name, mean, channels, gate=None):
+    channel = Channel(folder, name, None, PARTS)
+    channels.append(channel)
     channel.set_pins(mean=True)
-    return channel, hold_loop(channel, mean, gate)
+    if gate is None:
+        gate = settled_gate(channel, mean)
+        print(f"sink gate held at {gate:.5f} V, where the sink takes {mean * 1e6:.4f} uA with the TIA balanced")
+    hold_loop(channel, mean, gate)
+    return channel, gate
 
 
 def start_light(folder, midpoint, amplitude):
@@ -103,15 +126,13 @@ def start_light(folder, midpoint, amplitude):
     expressions = ("i(vint)", "v(DOUTP)-v(DOUTN)")
     channels, tables = [], []
     try:
-        channel, gate = held_channel(folder, "static", mean)
-        channels.append(channel)
+        channel, gate = held_channel(folder, "static", mean, channels)
         wave = data_wave(channel, mean, amplitude, bits)
         plan = sweep_plan(mean, wave, amplitude)
         for start, stop, step in plan:
             if len(tables) == 2:
                 channel.close()
-                channel, _ = held_channel(folder, "static_down", mean, gate)
-                channels.append(channel)
+                channel, _ = held_channel(folder, "static_down", mean, channels, gate)
             channel.solve(f"dc ipd {start} {stop} {step}")
             tables.append(channel.table(*expressions))
     finally:
