@@ -29,6 +29,9 @@ COARSE_FRACTION = 0.04
 GATE_SWEEP = (0.3, 2.0, 0.025)
 # the transimpedance is fitted over this fraction of the half amplitude about the mean
 SLOPE_FRACTION = 0.1
+# the sink's drift is compared from this bit on, because the data's ripple on the sink starts from
+# the operating point's dc value in the first bit
+DRIFT_FIRST_BIT = 4
 
 
 # a light source that follows the sink current while vtrack is at 1, so that the tia stays balanced
@@ -208,15 +211,16 @@ def main():
         else:
             figures = eye.measure(folder, "xdut.")
         columns = eye.read_wave(folder / "prbs_wave.txt")
-        tbit, lead, bits = eye.read_info(folder / "prbs_info.txt")
-        first, last = meanstart.sink_drift(columns["time"], -eye.column(columns, "i(vsink)"), tbit, lead,
-                                           bits, PERIOD)
+        tbit, _, _ = eye.read_info(folder / "prbs_info.txt")
+        first, last, drift = meanstart.sink_drift(columns["time"], -eye.column(columns, "i(vsink)"), tbit,
+                                                  DRIFT_FIRST_BIT, PERIOD)
     except (SimulationError, meanloop.DataError, model.ModelError, eye.DataError) as error:
         print(f"prbs_mean: {error}", file=sys.stderr)
         return 1
-    print(f"sink over the first period {first * 1e6:.4f} uA, over the last {last * 1e6:.4f} uA")
+    print(f"sink over the period from bit {DRIFT_FIRST_BIT} {first * 1e6:.4f} uA, over the last whole period "
+          f"{last * 1e6:.4f} uA")
     print(f"start_ua = {offset * 1e6:.5f}")
-    print(f"sink_drift_ua = {(last - first) * 1e6:.5f}")
+    print(f"sink_drift_ua = {drift * 1e6:.5f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -2,7 +2,10 @@
 * tbit, tedge, ipk, imean and istart come from benches/prbs_mean.py
 .include netlist/receiver.spice
 .include benches/prbs7_photo.inc
-.param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
+* one period judged, which holds every bit and run length of prbs7
+.param judged=127
+.param tstop={(prbs_lead+judged+prbs_trail)*tbit}
+.csparam judged={judged}
 .csparam tbit={tbit}
 .csparam light0={imean+istart}
 vvcc VCC GND {vdd}
@@ -32,7 +35,7 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 * the testbench saves every npn13G2 collector and emitter for the vce scan, and steps of at
 * most 5 ps are kept because 10 ps read the largest vce 4 mV low
 .save v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink) v(sinkf)
-.options method=gear reltol=1e-4 interp
+.options method=gear reltol=1e-4 interp klu
 .tran 5p {tstop} 0 5p
 
 .control
@@ -44,7 +47,7 @@ set wr_vecnames
 wrdata prbs_wave.txt v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink)
 echo "tbit $&tbit" > prbs_info.txt
 echo "lead $&prbs_lead" >> prbs_info.txt
-echo "bits $&prbs_bits" >> prbs_info.txt
+echo "bits $&judged" >> prbs_info.txt
 echo "helper $&helper_ua" > helper.txt
 write overload.raw
 .endc

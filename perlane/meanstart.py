@@ -62,28 +62,33 @@ def merged_sweep(*tables, tolerance=1e-6):
     return rows[kept]
 
 
-def sink_drift(time, sink, tbit, lead, bits, period):
-    """Mean sink current over the first and over the last whole period of the judged bits.
+def sink_drift(time, sink, tbit, first, period):
+    """Mean sink current over the whole period from bit first and over the last whole period of the run,
+    and the drift between the two scaled to one period.
 
-    A loop that starts where the data settles it keeps both the same."""
+    The pattern repeats, so the ripple of the data is the same in both windows and only the drift
+    differs. A loop that starts where the data settles it keeps both the same."""
     time, sink = np.asarray(time, dtype=float), np.asarray(sink, dtype=float)
     if time.ndim != 1 or time.shape != sink.shape or time.size < 3:
         raise meanloop.DataError("the time and sink columns need one dimension and equal lengths")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(sink)) or np.any(np.diff(time) <= 0):
         raise meanloop.DataError("the time column does not rise, or a value is not finite")
-    if bits < 2 * period or period < 1:
-        raise meanloop.DataError(f"{bits} judged bits hold fewer than two periods of {period}")
-    last_start = lead + (bits // period - 1) * period
+    if period < 1 or first < 0 or not tbit > 0:
+        raise meanloop.DataError(f"bad period {period!r}, first bit {first!r} or bit time {tbit!r}")
+    end = int(np.floor(time[-1] / tbit + 1e-6))
+    gap = end - period - first
+    if gap < 1:
+        raise meanloop.DataError(f"the run of {end} bits holds no second period of {period} after bit {first}")
     averages = []
-    for first in (lead, last_start):
-        start, stop = first * tbit, (first + period) * tbit
-        if time[0] > start or time[-1] < stop:
-            raise meanloop.DataError(f"the run from {time[0]:.4g} to {time[-1]:.4g} s misses {start:.4g} to {stop:.4g} s")
+    for start_bit in (first, end - period):
+        start, stop = start_bit * tbit, min((start_bit + period) * tbit, time[-1])
+        if time[0] > start:
+            raise meanloop.DataError(f"the run from {time[0]:.4g} s misses {start:.4g} s")
         inside = (time > start) & (time < stop)
         points = np.concatenate(([start], time[inside], [stop]))
         values = np.interp(points, time, sink)
         averages.append(np.trapezoid(values, points) / (stop - start))
-    return averages[0], averages[1]
+    return averages[0], averages[1], (averages[1] - averages[0]) * period / gap
 
 
 def scanned_nets(deck, root):

@@ -88,8 +88,8 @@ def test_merge_refuses_garbled_sweeps(tables):
         meanstart.merged_sweep(*tables)
 
 
-def ramp_run(slope, bits=2 * PERIOD, ripple=0.0):
-    time = np.arange(0.0, (LEAD + bits + 6) * TBIT, 5e-12)
+def ramp_run(slope, bits=PERIOD, ripple=0.0):
+    time = np.arange(0.0, (LEAD + bits + 6) * TBIT + 1e-15, 5e-12)
     sink = 10e-6 + slope * time + ripple * np.sin(2 * np.pi * time / (PERIOD * TBIT))
     return time, sink
 
@@ -97,27 +97,31 @@ def ramp_run(slope, bits=2 * PERIOD, ripple=0.0):
 @pytest.mark.parametrize("slope", [2e-6 / 1e-6, -3e-6 / 1e-6])
 def test_drift_of_a_ramp_is_its_slope_over_one_period(slope):
     time, sink = ramp_run(slope, ripple=0.5e-6)
-    first, last = meanstart.sink_drift(time, sink, TBIT, LEAD, 2 * PERIOD, PERIOD)
-    assert last - first == pytest.approx(slope * PERIOD * TBIT, rel=1e-4)
-    assert first == pytest.approx(10e-6 + slope * (LEAD + PERIOD / 2) * TBIT, rel=1e-4)
+    first, last, drift = meanstart.sink_drift(time, sink, TBIT, 4, PERIOD)
+    assert drift == pytest.approx(slope * PERIOD * TBIT, rel=1e-4)
+    assert first == pytest.approx(10e-6 + slope * (4 + PERIOD / 2) * TBIT, rel=1e-4)
+    assert last == pytest.approx(10e-6 + slope * (LEAD + 6 + PERIOD / 2) * TBIT, rel=1e-4)
 
 
-def test_drift_uses_the_last_whole_period():
+def test_drift_of_a_longer_run_is_still_per_period():
     time, sink = ramp_run(1.0, bits=3 * PERIOD + 10)
-    first, last = meanstart.sink_drift(time, sink, TBIT, LEAD, 3 * PERIOD + 10, PERIOD)
-    assert last - first == pytest.approx(2 * PERIOD * TBIT, rel=1e-4)
+    first, last, drift = meanstart.sink_drift(time, sink, TBIT, LEAD, PERIOD)
+    assert last - first == pytest.approx((2 * PERIOD + 16) * TBIT, rel=1e-4)
+    assert drift == pytest.approx(PERIOD * TBIT, rel=1e-4)
 
 
 def test_drift_refuses_a_short_or_garbled_run():
     time, sink = ramp_run(1.0)
     with pytest.raises(meanloop.DataError):
-        meanstart.sink_drift(time[: time.size // 2], sink[: time.size // 2], TBIT, LEAD, 2 * PERIOD, PERIOD)
+        meanstart.sink_drift(time[: time.size // 2], sink[: time.size // 2], TBIT, 4, PERIOD)
     with pytest.raises(meanloop.DataError):
-        meanstart.sink_drift(time, sink, TBIT, LEAD, PERIOD, PERIOD)
+        meanstart.sink_drift(time, sink, TBIT, LEAD + 6, PERIOD)
     with pytest.raises(meanloop.DataError):
-        meanstart.sink_drift(time[::-1], sink, TBIT, LEAD, 2 * PERIOD, PERIOD)
+        meanstart.sink_drift(time[::-1], sink, TBIT, 4, PERIOD)
     with pytest.raises(meanloop.DataError):
-        meanstart.sink_drift(time, sink[:-1], TBIT, LEAD, 2 * PERIOD, PERIOD)
+        meanstart.sink_drift(time, sink[:-1], TBIT, 4, PERIOD)
+    with pytest.raises(meanloop.DataError):
+        meanstart.sink_drift(time, sink, 0.0, 4, PERIOD)
 
 
 def test_scanned_nets_of_the_case_netlist(tmp_path):
