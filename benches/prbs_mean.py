@@ -25,8 +25,10 @@ FINE_SPAN = 8e-6
 FINE_STEP = 0.25e-6
 FINE_FRACTION = 0.02
 COARSE_FRACTION = 0.04
-# sink gate sweep with the light following the sink
+# sink gate sweep with the light following the sink, and the span about the mean in which the
+# held integrator current is found to cross zero
 GATE_SWEEP = (0.3, 2.0, 0.025)
+RESIDUAL_SPAN = 4e-6
 # the transimpedance is fitted over this fraction of the half amplitude about the mean
 SLOPE_FRACTION = 0.1
 # the sink's drift is compared from this bit on, because the data's ripple on the sink starts from
@@ -42,26 +44,40 @@ btrack VPD PDA i = v(TRACK)*max(-i(vsink), 0)"""
 
 
 def settled_gate(channel, mean):
-    """Sink gate voltage at which the sink takes the data's mean, found with the loop held.
+    """Sink gate voltage at which the closed loop settles with DC light at the data's mean, found with the loop held.
 
     Raising the light from the dark with the loop closed failed at fast_hot. In the dark the sink
     carries no current and the comparator chain and transconductor are steered to one side, so no
-    device defines MINT, and the point at 50 uA was found neither from there nor from scratch. With
-    MINT and the gate held and the light following the sink, the TIA stays balanced at every point
-    of the sweep. The closed loop settles where the held integrator current is zero, which the static
-    sweeps find themselves, so the gate need only put the sink at the mean."""
+    device defines MINT, and the point at 50 uA was found neither from there nor from scratch. Here
+    MINT and the gate are held throughout. A sweep of the held gate, with the light following the
+    sink so that the TIA stays balanced, gives the sink against its gate. A light sweep at the gate
+    that sinks the mean then gives the small residual light at which the integrator current is zero,
+    and the loop settles where the sink takes the mean less that residual."""
     hold_loop(channel, 0, GATE_SWEEP[0])
     channel.alter("vtrack", 1)
     channel.solve("dc vhold {} {} {}".format(*GATE_SWEEP))
     gate, sink = channel.table("-i(vsink)").T
     channel.alter("vtrack", 0)
-    above = np.nonzero(sink >= mean)[0]
+
+    hold_loop(channel, mean, gate_for(gate, sink, mean))
+    channel.solve(f"dc ipd {mean - RESIDUAL_SPAN} {mean + RESIDUAL_SPAN} {FINE_STEP}")
+    light, output = channel.table("i(vint)").T
+    residual = meanloop.crossing(light, output, "the integrator current") - mean
+    settled = gate_for(gate, sink, mean - residual)
+    print(f"residual light {residual * 1e6:+.4f} uA; sink gate held at {settled:.5f} V, where the loop settles "
+          f"with the sink at {(mean - residual) * 1e6:.4f} uA")
+    return settled
+
+
+def gate_for(gate, sink, current):
+    """Gate voltage at which the sink takes current, from the tracked sweep."""
+    above = np.nonzero(sink >= current)[0]
     if above.size == 0 or above[0] == 0 or sink[above[0] - 1] <= 0:
         raise SimulationError(f"the sink takes {sink.max() * 1e6:.4g} uA at most from {gate[0]:g} to {gate[-1]:g} V, "
-                              f"not the mean of {mean * 1e6:.4g} uA")
+                              f"not {current * 1e6:.4g} uA")
     index = above[0]
     # log interpolation, because the small means put the sink below threshold
-    fraction = np.log(mean / sink[index - 1]) / np.log(sink[index] / sink[index - 1])
+    fraction = np.log(current / sink[index - 1]) / np.log(sink[index] / sink[index - 1])
     return gate[index - 1] + fraction * (gate[index] - gate[index - 1])
 
 
@@ -113,7 +129,6 @@ def held_channel(folder, name, mean, channels, gate=None):
     channel.set_pins(mean=True)
     if gate is None:
         gate = settled_gate(channel, mean)
-        print(f"sink gate held at {gate:.5f} V, where the sink takes {mean * 1e6:.4f} uA with the TIA balanced")
     hold_loop(channel, mean, gate)
     return channel, gate
 
