@@ -2,8 +2,9 @@
 * tbit, tedge, ipk, imean and istart come from benches/prbs_mean.py
 .include netlist/receiver.spice
 .include benches/prbs7_photo.inc
-* one period judged, which holds every bit and run length of prbs7
-.param judged=127
+* two periods judged, because the channel is still settling in the first: at tt the largest vce
+* came 5 mV higher in the second period than in the first
+.param judged=254
 .param tstop={(prbs_lead+judged+prbs_trail)*tbit}
 .csparam judged={judged}
 .csparam tbit={tbit}
