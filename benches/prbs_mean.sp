@@ -24,7 +24,7 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR IN INR INR MOUT MINT MINT channel
 
 * steps of at most 10 ps, which moved the eye by less than 1 mV against 5 ps
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink)
 .tran 2p {tstop} 0 10p
 

@@ -36,7 +36,7 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 * the testbench saves every npn13G2 collector and emitter for the vce scan, and steps of at
 * most 5 ps are kept because 10 ps read the largest vce 4 mV low
 .save v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink) v(sinkf)
-.options method=gear reltol=1e-4 interp klu
+.options method=gear reltol=1e-4 interp
 .tran 5p {tstop} 0 5p
 
 .control

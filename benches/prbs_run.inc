@@ -19,7 +19,7 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 .include benches/cdr_load.inc
 
 * steps of at most 10 ps, which read the eye at tt 0.5 mV below a run at 2.5 ps
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .save v(xdut.xch.l2p) v(xdut.xch.l2n) v(doutp) v(doutn) v(vcc) i(vvcc)
 .tran 2p {tstop} 0 10p
 

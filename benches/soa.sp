@@ -24,7 +24,7 @@ xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 .include benches/cdr_load.inc
 
 * every node is kept, because the vce scan reaches each npn13g2 in the hierarchy
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .tran 5p {tstop} 0 5p
 
 .control
