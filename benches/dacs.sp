@@ -41,7 +41,6 @@ rtrim0 B0 TRIM0 1k
 xdut VCC GND IN VPD DOUTP DOUTN TEST TDAC5 TDAC4 TDAC3 TDAC2 TDAC1 TDAC0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MEAN RSSI VT VT F F FR FR TOUT ROUT INR IN MINT MINT channel
 
-.options klu
 .save i(vtest_in) i(vtrim_in) v(IN) v(INR)
 
 .control
