@@ -113,14 +113,23 @@ def data_wave(channel, mean, amplitude, bits):
 
 
 def sweep_plan(mean, wave, amplitude):
-    """Three DC sweeps of the light that together cover the whole waveform: fine across the decision,
-    then coarse from the mean up and from the mean down."""
+    """DC sweeps of the light that together cover the whole waveform: fine across the decision, then
+    coarse from the mean up and from the mean down.
+
+    A coarse sweep is left out where the fine one already covers it on the same grid, as at small
+    amplitudes, because the merge would keep none of its points."""
     coarse = COARSE_FRACTION * 2 * amplitude
     fine = min(FINE_STEP, FINE_FRACTION * 2 * amplitude)
     low, high = meanstart.sweep_span(mean, wave, amplitude, coarse)
     below = np.floor(min(FINE_SPAN, mean - low) / fine + 1e-9)
     above = np.floor(min(FINE_SPAN, high - mean) / fine + 1e-9)
-    return [(mean - below * fine, mean + above * fine, fine), (mean, high, coarse), (mean, low, -coarse)]
+    plan = [(mean - below * fine, mean + above * fine, fine)]
+    ratio = coarse / fine
+    same_grid = abs(ratio - round(ratio)) < 1e-6
+    for end, step in ((high, coarse), (low, -coarse)):
+        if not (same_grid and mean - below * fine <= end + 1e-6 * fine and end <= mean + above * fine + 1e-6 * fine):
+            plan.append((mean, end, step))
+    return plan
 
 
 def held_channel(folder, name, mean, channels, gate=None):
@@ -148,7 +157,7 @@ def start_light(folder, midpoint, amplitude):
         wave = data_wave(channel, mean, amplitude, bits)
         plan = sweep_plan(mean, wave, amplitude)
         for start, stop, step in plan:
-            if len(tables) == 2:
+            if step < 0:
                 channel.close()
                 channel, _ = held_channel(folder, "static_down", mean, channels, gate)
             channel.solve(f"dc ipd {start} {stop} {step}")
