@@ -25,6 +25,9 @@ FINE_SPAN = 8e-6
 FINE_STEP = 0.25e-6
 FINE_FRACTION = 0.02
 COARSE_FRACTION = 0.04
+# the coarse sweeps step a quarter of their grid and keep the grid's points alone, because at
+# fast_cold a whole coarse step into overload lost the held loop in every stepping method
+COARSE_SUBSTEPS = 4
 # sink gate sweep with the light following the sink, and the span about the mean in which the
 # held integrator current is found to cross zero
 GATE_SWEEP = (0.3, 2.0, 0.025)
@@ -123,12 +126,12 @@ def sweep_plan(mean, wave, amplitude):
     low, high = meanstart.sweep_span(mean, wave, amplitude, coarse)
     below = np.floor(min(FINE_SPAN, mean - low) / fine + 1e-9)
     above = np.floor(min(FINE_SPAN, high - mean) / fine + 1e-9)
-    plan = [(mean - below * fine, mean + above * fine, fine)]
+    plan = [(mean - below * fine, mean + above * fine, fine, 1)]
     ratio = coarse / fine
     same_grid = abs(ratio - round(ratio)) < 1e-6
     for end, step in ((high, coarse), (low, -coarse)):
         if not (same_grid and mean - below * fine <= end + 1e-6 * fine and end <= mean + above * fine + 1e-6 * fine):
-            plan.append((mean, end, step))
+            plan.append((mean, end, step / COARSE_SUBSTEPS, COARSE_SUBSTEPS))
     return plan
 
 
@@ -156,12 +159,15 @@ def start_light(folder, midpoint, amplitude):
         channel, gate = held_channel(folder, "static", mean, channels)
         wave = data_wave(channel, mean, amplitude, bits)
         plan = sweep_plan(mean, wave, amplitude)
-        for start, stop, step in plan:
+        for start, stop, step, stride in plan:
             if step < 0:
                 channel.close()
                 channel, _ = held_channel(folder, "static_down", mean, channels, gate)
             channel.solve(f"dc ipd {start} {stop} {step}")
-            tables.append(channel.table(*expressions))
+            table = channel.table(*expressions)[::stride]
+            if abs(table[-1, 0] - stop) > 1e-3 * abs(step):
+                raise SimulationError(f"the sweep from {start:.4g} to {stop:.4g} A ends its kept points at {table[-1, 0]:.4g} A")
+            tables.append(table)
     finally:
         for channel in channels:
             channel.close()
