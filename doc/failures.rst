@@ -164,7 +164,7 @@ Mean-mode PRBS testbenches from the settled point
 - The records testbench mean_threshold_check stopped at once, because its ``tran`` read a ``tstop`` that was not a control-section parameter. It now declares it.
 - The static calculation and the transients disagree about where the loop settles. At tt and 20 uA pp of plain PRBS7, loop-held transients (scratch runs of a copy of mean_threshold_check) put the zero of the integrator current at -0.011 uA from the midpoint, while the static calculation gives +0.328 uA (+0.406 uA for the start light), and with the loop free the sink drifts by -0.024 uA a period from the calculated start against -0.002 uA from the midpoint. Near equilibrium L2 is high for 64.03 to 64.07 of 127 bits with a mean of +2.1 to +2.4 mV, so the transconductor balances the mean of L2 rather than the time spent high and low that the calculation assumes. At 500 uA pp neither gives a settled point to trust (the sink drifts by about -0.7 uA a period from either start). The prbs_mean rows start from the calculation as planned, and this is open with the loop model, which must take the mean of L2 into account.
 - The start calculation of prbs_mean_overload found no operating point at fast_hot, at the plain corner and at 3.6 V and 105 C, in the CI run of commit b9e3190, and ``signoff sim signoff/receiver.toml prbs_mean_overload --corner fast_hot`` on commit 0871538 failed the same way. It raised the light from dark to the mean in five steps with the loop closed (``dc ipd 0 252u 50.4u``). The dark point solved, and the point at 50.4 uA failed from the dark solution, in every stepping method and in ngspice's transient op, in the session and in the fallback alike. In the dark the sink carries no current and the comparator chain and the transconductor are steered to one side, so no device defines MINT and the sink gate, and with the loop closed their level is set only through the whole channel. The calculation now never closes the loop. With MINT and the gate held, and a testbench source that returns the sink's own current as light so that the TIA stays balanced, a sweep of the held voltage from 0.3 to 2.0 V gives the sink against its gate. A light sweep within 4 uA of the mean, at the gate that sinks the mean, then gives the residual light at which the integrator current is zero, and the loop is held where the sink takes the mean less that residual, which is the closed loop's own state. Both fast_hot runs then solved every analysis at the first try (0 of 9 analyses needed the fallback), with no error at DOUTP/DOUTN, 1.3794 V for mean_overload_vce and a start light of +11.772 uA (commit 185fee5). Against the closed-loop raise of commit 0871538, the start light of commit 4fb4527 moved by at most 0.003 uA (+10.96303 against +10.96120 uA at tt, +9.45771 against +9.45456 uA at tt, 3.6 V and 105 C, and +0.40745 against +0.40747 uA for prbs_mean at tt). Holding the gate where the sink takes exactly the mean, without the residual step, had moved the overload start by 0.32 uA at tt (commit 05fec3d) and by 0.56 uA at fast_hot (commit 61a76d7), for residuals of 0.12 and 0.13 uA, so the 500 uA start is sensitive to where the loop is held.
-- With the loop held where it settles, the coarse static sweep of prbs_mean_overload at fast_cold then needed the fallback: the step from 272 to 292 uA, 40 uA into overload, failed from the point before and in every stepping method (commit 185fee5), where the closed-loop start of commit 0871538 had held the gate 0.1 uA of sink away and solved. The coarse sweeps now step a quarter of their 4 % grid and keep the grid's points alone, so the static curve and the start do not move (+0.40745 uA for prbs_mean at tt). The same run then needed no fallback (0 of 9 analyses at fast_cold and at 3.6 V and 105 C, start +10.644 uA against +10.637 uA on commit 0871538).
+- With the loop held where it settles, the coarse static sweep of prbs_mean_overload at fast_cold then needed the fallback: the step from 272 to 292 uA, 40 uA into overload, failed from the point before and in every stepping method (commit 185fee5), while the run of commit 0871538, whose held gate agreed within 10 uV, had solved it, so a step that large into overload solves by chance. The coarse sweeps now step a quarter of their 4 % grid and keep the grid's points alone, so the static curve and the start do not move (+0.40745 uA for prbs_mean at tt). The same run then needed no fallback (0 of 9 analyses at fast_cold and at 3.6 V and 105 C, start +10.644 uA against +10.637 uA on commit 0871538).
 
 Acquisition record with data
 ----------------------------
