@@ -163,7 +163,7 @@ Mean-mode PRBS testbenches from the settled point
 - Steps of 10 ps in the overload run read the largest Vce 3.5 to 4 mV low (1.3917 V against 1.3958 V at 5 ps, same start), so that run keeps 5 ps. prbs_mean runs at 10 ps, where the eye moved from 595.90 to 595.56 mV with no error.
 - The records testbench mean_threshold_check stopped at once, because its ``tran`` read a ``tstop`` that was not a control-section parameter. It now declares it.
 - The static calculation and the transients disagree about where the loop settles. At tt and 20 uA pp of plain PRBS7, loop-held transients (scratch runs of a copy of mean_threshold_check) put the zero of the integrator current at -0.011 uA from the midpoint, while the static calculation gives +0.328 uA (+0.406 uA for the start light), and with the loop free the sink drifts by -0.024 uA a period from the calculated start against -0.002 uA from the midpoint. Near equilibrium L2 is high for 64.03 to 64.07 of 127 bits with a mean of +2.1 to +2.4 mV, so the transconductor balances the mean of L2 rather than the time spent high and low that the calculation assumes. At 500 uA pp neither gives a settled point to trust (the sink drifts by about -0.7 uA a period from either start). The prbs_mean rows start from the calculation as planned, and this is open with the loop model, which must take the mean of L2 into account.
-- The start calculation of prbs_mean_overload found no operating point at fast_hot, at the plain corner and at 3.6 V and 105 C, in the CI run of commit b9e3190, and ``signoff sim signoff/receiver.toml prbs_mean_overload --corner fast_hot`` on commit 0871538 failed the same way. It raised the light from dark to the mean in five steps with the loop closed (``dc ipd 0 252u 50.4u``). The dark point solved, and the point at 50.4 uA failed from the dark solution, in every stepping method and in ngspice's transient op, in the session and in the fallback alike. In the dark the sink carries no current and the comparator chain and the transconductor are steered to one side, so no device defines MINT and the sink gate, and with the loop closed their level is set only through the whole channel. The calculation now never closes the loop. With MINT and the gate held, and a testbench source that returns the sink's own current as light so that the TIA stays balanced, a sweep of the held voltage from 0.3 to 2.0 V gives the sink against its gate. A light sweep within 4 uA of the mean, at the gate that sinks the mean, then gives the residual light at which the integrator current is zero, and the loop is held where the sink takes the mean less that residual, which is the closed loop's own state. Both fast_hot runs then solved every analysis at the first try (0 of 9 analyses needed the fallback), with no error at DOUTP/DOUTN, 1.3794 V for mean_overload_vce and a start light of +11.772 uA (commit 185fee5). Against the closed-loop raise of commit 0871538, the start light of commit 4fb4527 moved by at most 0.003 uA (+10.96303 against +10.96120 uA at tt, +9.45771 against +9.45456 uA at tt, 3.6 V and 105 C, and +0.40745 against +0.40747 uA for prbs_mean at tt). Holding the gate where the sink takes exactly the mean, without the residual step, had moved the overload start by 0.32 uA at tt (commit 05fec3d) and by 0.56 uA at fast_hot (commit 61a76d7), for residuals of 0.12 and 0.13 uA, so the 500 uA start is sensitive to where the loop is held.
+- The start calculation of prbs_mean_overload found no operating point at fast_hot, at the plain corner and at 3.6 V and 105 C, in the CI run of commit b9e3190, and ``signoff sim signoff/receiver.toml prbs_mean_overload --corner fast_hot`` on commit 0871538 failed the same way. It raised the light from dark to the mean in five steps with the loop closed (``dc ipd 0 252u 50.4u``). The dark point solved, and the point at 50.4 uA failed from the dark solution, in every stepping method and in ngspice's transient op, in the session and in the fallback alike. In the dark the sink carries no current and the comparator chain and the transconductor are steered to one side, so no device defines MINT and the sink gate, and with the loop closed their level is set only through the whole channel. The calculation now never closes the loop. With MINT and the gate held, and a testbench source that returns the sink's own current as light so that the TIA stays balanced, a sweep of the held voltage from 0.3 to 2.0 V gives the sink against its gate. A light sweep within 4 uA of the mean, at the gate that sinks the mean, then gives the residual light at which the integrator current is zero, and the loop is held where the sink takes the mean less that residual, which is the closed loop's own state. Both fast_hot runs then solved every analysis at the first try (0 of 9 analyses needed the fallback), with no error at DOUTP/DOUTN, 1.3794 V for mean_overload_vce and a start light of +11.772 uA (commits 185fee5 and a561bea). Against the closed-loop raise of commit 0871538, the start light of commit 4fb4527 moved by at most 0.003 uA (+10.96303 against +10.96120 uA at tt, +9.45771 against +9.45456 uA at tt, 3.6 V and 105 C, and +0.40745 against +0.40747 uA for prbs_mean at tt). Holding the gate where the sink takes exactly the mean, without the residual step, had moved the overload start by 0.32 uA at tt (commit 05fec3d) and by 0.56 uA at fast_hot (commit 61a76d7), for residuals of 0.12 and 0.13 uA, so the 500 uA start is sensitive to where the loop is held.
 - With the loop held where it settles, the coarse static sweep of prbs_mean_overload at fast_cold then needed the fallback: the step from 272 to 292 uA, 40 uA into overload, failed from the point before and in every stepping method (commit 185fee5), while the run of commit 0871538, whose held gate agreed within 10 uV, had solved it, so a step that large into overload solves by chance. The coarse sweeps now step a quarter of their 4 % grid and keep the grid's points alone, so the static curve and the start do not move (+0.40745 uA for prbs_mean at tt). The same run then needed no fallback (0 of 9 analyses at fast_cold and at 3.6 V and 105 C, start +10.644 uA against +10.637 uA on commit 0871538).
 
 Acquisition record with data
@@ -185,7 +185,7 @@ The CI run of commit b9e3190 took 49 minutes against the aim of 30. The PRBS tes
 - The rows of prbs_overload, prbs_ripple, prbs_mean and prbs_mean_5ua count errors in PRBS7 and name no number of periods, so these testbenches now judge one period of 127 bits after the same 24 lead-in bits, which holds every bit and run length of PRBS7. prbs keeps the two periods that its rows name. The channel is still settling during the first period. Over the first period alone, the comparator eye of the earlier runs at tt is 600.46 mV for prbs against 598.50 mV over both, and 616.61 mV for prbs_overload against 612.74 mV, so the eyes of one-period runs read 2 to 5 mV higher, and no row judges them. prbs_mean_overload keeps two periods, because its largest Vce came in the second (1.3931 V against 1.3884 V in the first at tt, and 1.4188 against 1.4138 V at slow_hot, both at 3.6 V and 105 C).
 - The sink drift of a mean-mode run now compares the mean sink current over the period from bit 4 with that over the last whole period of the run, and scales the difference to one period. In a one-period run the two windows lie 26 bits apart. At tt and 20 uA pp it gives -0.0194 uA against -0.0231 uA between the two periods of the earlier run, because the drift is larger later in the run.
 - The start calculation no longer raises the light with the loop closed (section Mean-mode PRBS testbenches from the settled point), and its second session no longer repeats that raise. At 5 uA pp the fine static sweep already covers the whole span on the grid of the coarse sweeps, whose points the merge then dropped, so those sweeps and the second session are left out, and the start does not move.
-- With KLU in place of the default sparse solver, the prbs_mean_overload transient at tt took 128 s instead of 143 s side by side, and dacs at fast_hot 54 s instead of 189 s, with the same figures. But the first operating point of soa at slow_hot, the operating point of the prbs_mean_overload transient at slow_hot and that of dacs at slow_hot and at fast_cold failed in every stepping method, with singular matrices reported at nodes of several cells (commits 05fec3d and 0a900f4). Every testbench keeps the sparse solver.
+- With KLU in place of the default sparse solver, the prbs_mean_overload transient at tt took 128 s instead of 143 s side by side, and dacs at fast_hot took 54 s against 189 s in a run at another time, with the same figures. But the first operating point of soa at slow_hot, the operating point of the prbs_mean_overload transient at slow_hot and that of dacs at slow_hot and at fast_cold failed in every stepping method, with singular matrices reported at nodes of several cells (files of commits 05fec3d, dec3e31 and 0a900f4). Every testbench keeps the sparse solver.
 - In dacs, 32 of the 64 code steps need dynamic gmin stepping, at tt and at fast_hot alike. The count stayed at 32 with ``selfheat=0`` on the channel and with ``itl2`` at 200, and was 33 with the codes in Gray order, so a step of one bit needs it too (scratch runs at tt). The cause was not found, and the testbench is unchanged.
 
 The table gives the core seconds of ``signoff sim signoff/receiver.toml BENCH --corner CORNER -j 1`` on the files of commit 0871538 (before) and of commit 185fee5 (after), each pair run side by side on a loaded machine so that both saw the same load. A prbs_mean_overload run covers the corner and the same corner at 3.6 V and 105 C. Every row kept its errors at zero. dacs and soa are unchanged.
