@@ -25,32 +25,72 @@ FINE_SPAN = 8e-6
 FINE_STEP = 0.25e-6
 FINE_FRACTION = 0.02
 COARSE_FRACTION = 0.04
-# light steps from dark to the data's mean with the loop closed
-RAISE_STEPS = 5
+# the coarse sweeps step a quarter of their grid and keep the grid's points alone, because at
+# fast_cold a whole coarse step into overload lost the held loop in every stepping method
+COARSE_SUBSTEPS = 4
+# sink gate sweep with the light following the sink, and the span about the mean in which the
+# held integrator current is found to cross zero
+GATE_SWEEP = (0.3, 2.0, 0.025)
+RESIDUAL_SPAN = 4e-6
 # the transimpedance is fitted over this fraction of the half amplitude about the mean
 SLOPE_FRACTION = 0.1
+# the sink's drift is compared from this bit on, because the data's ripple on the sink starts from
+# the operating point's dc value in the first bit
+DRIFT_FIRST_BIT = 4
 
 
-def hold_loop(channel, mean, gate=None):
-    """Raise the light to the data's mean with the loop closed, then hold the sink gate and the integrator.
+# a light source that follows the sink current while vtrack is at 1, so that the tia stays balanced
+# whatever the held gate; at 0 it carries nothing and has no small-signal gain
+PARTS = MEAN_PARTS + """
+vtrack TRACK GND dc 0
+btrack VPD PDA i = v(TRACK)*max(-i(vsink), 0)"""
 
-    They are held where the loop settled, or at gate when given. Returns the held voltage."""
-    channel.alter_resistor("rlink", CLOSED)
-    channel.alter_resistor("rgate", OPEN)
-    channel.alter_resistor("rint", OPEN)
-    channel.solve(f"dc ipd 0 {mean} {mean / RAISE_STEPS}")
-    light, settled, sink = channel.table("v(MINT)", "i(vsink)")[-1]
-    if abs(light - mean) > 1e-3 * mean:
-        raise SimulationError(f"the light sweep ends at {light:.4g} A, not at {mean:.4g} A")
-    held = settled if gate is None else gate
+
+def settled_gate(channel, mean):
+    """Sink gate voltage at which the closed loop settles with DC light at the data's mean, found with the loop held.
+
+    Raising the light from the dark with the loop closed failed at fast_hot. In the dark the sink
+    carries no current and the comparator chain and transconductor are steered to one side, so no
+    device defines MINT, and the point at 50 uA was found neither from there nor from scratch. Here
+    MINT and the gate are held throughout. A sweep of the held gate, with the light following the
+    sink so that the TIA stays balanced, gives the sink against its gate. A light sweep at the gate
+    that sinks the mean then gives the small residual light at which the integrator current is zero,
+    and the loop settles where the sink takes the mean less that residual."""
+    hold_loop(channel, 0, GATE_SWEEP[0])
+    channel.alter("vtrack", 1)
+    channel.solve("dc vhold {} {} {}".format(*GATE_SWEEP))
+    gate, sink = channel.table("-i(vsink)").T
+    channel.alter("vtrack", 0)
+
+    hold_loop(channel, mean, gate_for(gate, sink, mean))
+    channel.solve(f"dc ipd {mean - RESIDUAL_SPAN} {mean + RESIDUAL_SPAN} {FINE_STEP}")
+    light, output = channel.table("i(vint)").T
+    residual = meanloop.crossing(light, output, "the integrator current") - mean
+    settled = gate_for(gate, sink, mean - residual)
+    print(f"residual light {residual * 1e6:+.4f} uA; sink gate held at {settled:.5f} V, where the loop settles "
+          f"with the sink at {(mean - residual) * 1e6:.4f} uA")
+    return settled
+
+
+def gate_for(gate, sink, current):
+    """Gate voltage at which the sink takes current, from the tracked sweep."""
+    above = np.nonzero(sink >= current)[0]
+    if above.size == 0 or above[0] == 0 or sink[above[0] - 1] <= 0:
+        raise SimulationError(f"the sink takes {sink.max() * 1e6:.4g} uA at most from {gate[0]:g} to {gate[-1]:g} V, "
+                              f"not {current * 1e6:.4g} uA")
+    index = above[0]
+    # log interpolation, because the small means put the sink below threshold
+    fraction = np.log(current / sink[index - 1]) / np.log(sink[index] / sink[index - 1])
+    return gate[index - 1] + fraction * (gate[index] - gate[index - 1])
+
+
+def hold_loop(channel, mean, gate):
+    """Hold the sink gate and the integrator at gate, with the light at the data's mean."""
     channel.alter("ipd", mean)
-    channel.alter("vhold", held)
+    channel.alter("vhold", gate)
     channel.alter_resistor("rlink", OPEN)
     channel.alter_resistor("rgate", CLOSED)
     channel.alter_resistor("rint", CLOSED)
-    print(f"loop closed at {mean * 1e6:.4f} uA of light with the sink at {-sink * 1e6:.4f} uA and its gate at "
-          f"{settled:.5f} V, held at {held:.5f} V")
-    return held
 
 
 def data_wave(channel, mean, amplitude, bits):
@@ -76,20 +116,33 @@ def data_wave(channel, mean, amplitude, bits):
 
 
 def sweep_plan(mean, wave, amplitude):
-    """Three DC sweeps of the light that together cover the whole waveform: fine across the decision,
-    then coarse from the mean up and from the mean down."""
+    """DC sweeps of the light that together cover the whole waveform: fine across the decision, then
+    coarse from the mean up and from the mean down.
+
+    A coarse sweep is left out where the fine one already covers it on the same grid, as at small
+    amplitudes, because the merge would keep none of its points."""
     coarse = COARSE_FRACTION * 2 * amplitude
     fine = min(FINE_STEP, FINE_FRACTION * 2 * amplitude)
     low, high = meanstart.sweep_span(mean, wave, amplitude, coarse)
     below = np.floor(min(FINE_SPAN, mean - low) / fine + 1e-9)
     above = np.floor(min(FINE_SPAN, high - mean) / fine + 1e-9)
-    return [(mean - below * fine, mean + above * fine, fine), (mean, high, coarse), (mean, low, -coarse)]
+    plan = [(mean - below * fine, mean + above * fine, fine, 1)]
+    ratio = coarse / fine
+    same_grid = abs(ratio - round(ratio)) < 1e-6
+    for end, step in ((high, coarse), (low, -coarse)):
+        if not (same_grid and mean - below * fine <= end + 1e-6 * fine and end <= mean + above * fine + 1e-6 * fine):
+            plan.append((mean, end, step / COARSE_SUBSTEPS, COARSE_SUBSTEPS))
+    return plan
 
 
-def held_channel(folder, name, mean, gate=None):
-    channel = Channel(folder, name, None, MEAN_PARTS)
+def held_channel(folder, name, mean, channels, gate=None):
+    channel = Channel(folder, name, None, PARTS)
+    channels.append(channel)
     channel.set_pins(mean=True)
-    return channel, hold_loop(channel, mean, gate)
+    if gate is None:
+        gate = settled_gate(channel, mean)
+    hold_loop(channel, mean, gate)
+    return channel, gate
 
 
 def start_light(folder, midpoint, amplitude):
@@ -103,17 +156,18 @@ def start_light(folder, midpoint, amplitude):
     expressions = ("i(vint)", "v(DOUTP)-v(DOUTN)")
     channels, tables = [], []
     try:
-        channel, gate = held_channel(folder, "static", mean)
-        channels.append(channel)
+        channel, gate = held_channel(folder, "static", mean, channels)
         wave = data_wave(channel, mean, amplitude, bits)
         plan = sweep_plan(mean, wave, amplitude)
-        for start, stop, step in plan:
-            if len(tables) == 2:
+        for start, stop, step, stride in plan:
+            if step < 0:
                 channel.close()
-                channel, _ = held_channel(folder, "static_down", mean, gate)
-                channels.append(channel)
+                channel, _ = held_channel(folder, "static_down", mean, channels, gate)
             channel.solve(f"dc ipd {start} {stop} {step}")
-            tables.append(channel.table(*expressions))
+            table = channel.table(*expressions)[::stride]
+            if abs(table[-1, 0] - stop) > 1e-3 * abs(step):
+                raise SimulationError(f"the sweep from {start:.4g} to {stop:.4g} A ends its kept points at {table[-1, 0]:.4g} A")
+            tables.append(table)
     finally:
         for channel in channels:
             channel.close()
@@ -187,15 +241,16 @@ def main():
         else:
             figures = eye.measure(folder, "xdut.")
         columns = eye.read_wave(folder / "prbs_wave.txt")
-        tbit, lead, bits = eye.read_info(folder / "prbs_info.txt")
-        first, last = meanstart.sink_drift(columns["time"], -eye.column(columns, "i(vsink)"), tbit, lead,
-                                           bits, PERIOD)
+        tbit, _, _ = eye.read_info(folder / "prbs_info.txt")
+        first, last, drift = meanstart.sink_drift(columns["time"], -eye.column(columns, "i(vsink)"), tbit,
+                                                  DRIFT_FIRST_BIT, PERIOD)
     except (SimulationError, meanloop.DataError, model.ModelError, eye.DataError) as error:
         print(f"prbs_mean: {error}", file=sys.stderr)
         return 1
-    print(f"sink over the first period {first * 1e6:.4f} uA, over the last {last * 1e6:.4f} uA")
+    print(f"sink over the period from bit {DRIFT_FIRST_BIT} {first * 1e6:.4f} uA, over the last whole period "
+          f"{last * 1e6:.4f} uA")
     print(f"start_ua = {offset * 1e6:.5f}")
-    print(f"sink_drift_ua = {(last - first) * 1e6:.5f}")
+    print(f"sink_drift_ua = {drift * 1e6:.5f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

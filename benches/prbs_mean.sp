@@ -2,7 +2,10 @@
 * tbit, tedge, ipk, imean and istart come from benches/prbs_mean.py
 .include netlist/receiver.spice
 .include benches/prbs7_photo.inc
-.param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
+* one period judged, which holds every bit and run length of prbs7
+.param judged=127
+.param tstop={(prbs_lead+judged+prbs_trail)*tbit}
+.csparam judged={judged}
 .csparam tbit={tbit}
 vvcc VCC GND {vdd}
 
@@ -32,6 +35,6 @@ set wr_vecnames
 wrdata prbs_wave.txt v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink)
 echo "tbit $&tbit" > prbs_info.txt
 echo "lead $&prbs_lead" >> prbs_info.txt
-echo "bits $&prbs_bits" >> prbs_info.txt
+echo "bits $&judged" >> prbs_info.txt
 .endc
 .end

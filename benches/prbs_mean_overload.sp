@@ -2,7 +2,11 @@
 * tbit, tedge, ipk, imean and istart come from benches/prbs_mean.py
 .include netlist/receiver.spice
 .include benches/prbs7_photo.inc
-.param tstop={(prbs_lead+prbs_bits+prbs_trail)*tbit}
+* two periods judged, because the channel is still settling in the first: at tt the largest vce
+* came 5 mV higher in the second period than in the first
+.param judged=254
+.param tstop={(prbs_lead+judged+prbs_trail)*tbit}
+.csparam judged={judged}
 .csparam tbit={tbit}
 .csparam light0={imean+istart}
 vvcc VCC GND {vdd}
@@ -44,7 +48,7 @@ set wr_vecnames
 wrdata prbs_wave.txt v(xdut.l2p) v(xdut.l2n) v(doutp) v(doutn) v(vcc) i(vvcc) i(vsink)
 echo "tbit $&tbit" > prbs_info.txt
 echo "lead $&prbs_lead" >> prbs_info.txt
-echo "bits $&prbs_bits" >> prbs_info.txt
+echo "bits $&judged" >> prbs_info.txt
 echo "helper $&helper_ua" > helper.txt
 write overload.raw
 .endc
