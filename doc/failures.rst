@@ -173,3 +173,7 @@ Acquisition record with data
 - The acquisition checkpoints kept reporting every mark up to 20 us after the 500 uA run had stopped, because the control loop resumed the stopped analysis at each mark. It now stops at the first mark that the run did not reach.
 - A rerun of the 500 uA record emptied the folder of the run before, because ``signoff sim`` clears its output folder, so runs worth keeping are copied out first.
 - The CI run of commit b9e3190 (46 minutes) lost four figures. The model testbench exited at every corner because the session, after restarting on the nodeset deck, held no results of its first op, and it now runs that op again in the new process (model at tt then met both rows). The testmode run at slow_cold passed signoff's 30-minute limit, because its dark sweeps with TRIM 17 found their first points only by ngspice's transient op and many later points fell back to stepping from scratch (656 s for one sweep). The RSSI sweep at fast_cold and the light raised to the mean at fast_hot, both with the loop closed, found no operating point in either try. A closed mean loop solved from scratch remains a hazard, and these rows are open in the pending list.
+- The cause of the 500 uA stop was in the TIA. A DC sweep of the channel at tt (scratch run) shows it linear only to about +310 uA. There the follower clamp holds F near 0.43 V, Rf can carry no more, and the rest of the light has no way out of IN but Q1's base. The loop opens, Q1 and Q2 saturate with X at 0.30 V, Rc carries about 12.6 mA instead of 3.3 mA, and VCAS falls from 1.58 to 1.07 V. The clamp's collectors sat on VFC, so it kept Q3 inside the Vce limit but took none of the light. A clamp at X or a stiffer VCAS alone would still have left the excess in Q1's base, so neither was built.
+- The clamp's collectors now sit on IN, and the replica's on INR. Beyond Rf's range the clamp takes the excess out of IN into the follower sink, and the TIA loop closes through it. In the same sweep to +1 mA, X stays at or above 1.27 V, IN within 0.823 to 0.844 V and VCAS at 1.576 V. The four collectors add about 28 fF to IN (a capacitor of that size on IN of the unchanged channel gives the same bandwidth), which costs 0.25 GHz of bandwidth at tt and slow_hot.
+- Two clamp devices on IN instead of four took Q3 to 1.503 V at slow_hot, 3.6 V and +1 mA (scratch soa run), because VFC rises toward VT as the clamp takes Q3's current, and each device's Vbe grows with its share. With Rcl shortened to 3.6 kOhm the two devices met the Vce rows, but the mean-mode overload testbench at tt then needed its fallback in both raises of the light to the mean with the loop closed. A replay of that sweep failed with 3.6 kOhm whether the clamp sat on VFC or IN, and passed with 4.1 kOhm and three or four devices on IN, so Rcl stays at 4.1 kOhm with four devices.
+- With the clamp on IN, the soa testbench's start-up with 1 mA of light stopped with timestep too small 0.58 us into the ramp at fast_hot and 0.61 us at tt. The TIA, saturated while VT is low, now leaves saturation about 2 ns after the clamp can take the light, and the run's 10 ns steps could not follow. That transient now takes steps of at most 1 ns.
