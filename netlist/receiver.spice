@@ -44,18 +44,20 @@ xrcl VFC CLB GND rppd w=1u l=15.8u
 * 17 kohm, a ctat current of about 64 uA
 xrcg CLB GND GND rppd w=1u l=65u
 * four instances, because vfc rises toward vt as qc takes over q3's current, and fewer
-* instances at a higher current each took q3 past the vce limit at 1 mA
-xqc1 IN CLB F GND npn13G2 Nx=1
-xqc2 IN CLB F GND npn13G2 Nx=1
-xqc3 IN CLB F GND npn13G2 Nx=1
-xqc4 IN CLB F GND npn13G2 Nx=1
+* instances at a higher current each took q3 past the vce limit at 1 mA. no self-heating: qc
+* carries no current without overload and at most 0.2 mA each at 1 mA of light (under 1 K),
+* while its thermal nodes stopped the closed mean loop's raise of the light at slow_hot
+xqc1 IN CLB F GND npn13G2 Nx=1 selft=0
+xqc2 IN CLB F GND npn13G2 Nx=1 selft=0
+xqc3 IN CLB F GND npn13G2 Nx=1 selft=0
+xqc4 IN CLB F GND npn13G2 Nx=1 selft=0
 * the replica's copy, so that inr carries the same clamp as in
 xrclr VFCR CLBR GND rppd w=1u l=15.8u
 xrcgr CLBR GND GND rppd w=1u l=65u
-xqcr1 INR CLBR FR GND npn13G2 Nx=1
-xqcr2 INR CLBR FR GND npn13G2 Nx=1
-xqcr3 INR CLBR FR GND npn13G2 Nx=1
-xqcr4 INR CLBR FR GND npn13G2 Nx=1
+xqcr1 INR CLBR FR GND npn13G2 Nx=1 selft=0
+xqcr2 INR CLBR FR GND npn13G2 Nx=1 selft=0
+xqcr3 INR CLBR FR GND npn13G2 Nx=1 selft=0
+xqcr4 INR CLBR FR GND npn13G2 Nx=1 selft=0
 
 * reference filter, corner near 100 MHz
 * kept near 100 ohm because input_stage draws its base current through it
