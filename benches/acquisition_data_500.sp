@@ -7,7 +7,14 @@ acquisition of the mean-cancellation loop from dark to prbs7 at 500 uA peak to p
 .csparam ipk={ipk}
 .include benches/acquisition_data.inc
 
-* a breakpoint at every edge of the light, because steps of 40 to 100 ps that took a whole
-* 500 uA rise in one stopped Newton within the first bits
+* until the sink has taken most of the mean, each one of 500 uA saturates Q1 and Q2 (X near
+* 0.27 V), pulls VCAS down by about 0.4 V and swings VT by up to 0.3 V. at such a change Newton
+* may fail to converge, and with the npn13G2 self-heating on, the retry with a shorter step never
+* converges again: timestep too small within 4 to 17 ns of light at steps of 40 to 100 ps, at
+* 2.68 us with 50 ps and a breakpoint at each rise, and at 2.43 us with 25 ps and a breakpoint at
+* every edge, where this deck stands: Q1 fails at the 2.5 ps step after the breakpoint that starts
+* the fall of a two-bit one, with the sparse solver as with KLU. self-heating off in every npn13G2
+* (1.69 us), gmin of 1e-10 (1.08 us) and trapezoidal integration (1.00 us) stopped earlier in
+* scratch runs
 .include benches/acquisition_data_guard.inc
 .end

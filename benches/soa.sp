@@ -50,14 +50,12 @@ alter vmeanpin dc = 0
 run
 write soa.raw
 
-* start-up with 1 mA of dc light, vcc ramped from 0 in 1 us and the prbs source off. steps of
-* at most 1 ns, because the tia leaves saturation within about 2 ns once the follower clamp can
-* take the light, and 10 ns steps stopped there with timestep too small
+* start-up with 1 mA of dc light, vcc ramped from 0 in 1 us and the prbs source off
 alter vvcc dc = 0
 alter @vvcc[pwl] = [ 0 0 1e-6 $&vdd ]
 alter @iphoto[pwl] = [ 0 0 1 0 ]
 alter ilight dc = 1m
-tran 10n 2u 0 1n uic
+tran 10n 2u uic
 write soa_startup.raw
 
 * mean mode under 500 uA of light, more than the sink can take: the light ramps up in 1 us with

@@ -44,7 +44,7 @@ Connecting the receiver
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 - The photodiode cathode goes to VPD and its anode to IN, and nothing else may load either pin. VPD is decoupled on chip and carries the mean photocurrent through 1 kOhm, so at the 250 uA overload it sits about 0.25 V below VCC.
-- IN is the most sensitive node. Its total capacitance C_T is 0.380 pF at tt (model testbench, sign-off run of commit 3be5eae), of which the photodiode is 0.25 pF. The follower clamp, moved onto IN later, adds about 28 fF to that (see Overload). The model, evaluated with that run's tt parameters and C_T raised, gives 0.6 % more integrated noise for each 10 fF of extra wiring on IN. The bandwidth falls as well: a second 0.25 pF on IN takes it from 4.89 to 3.19 GHz at tt (see the planted fault under Noise and bit error model).
+- IN is the most sensitive node. Its total capacitance C_T is 0.380 pF at tt (model testbench, sign-off run of commit 3be5eae), of which the photodiode is 0.25 pF. The model, evaluated with that run's tt parameters and C_T raised, gives 0.6 % more integrated noise for each 10 fF of extra wiring on IN. The bandwidth falls as well: a second 0.25 pF on IN takes it from 4.89 to 3.19 GHz at tt (see the planted fault under Noise and bit error model).
 - DOUTP and DOUTN drive the CDR directly. The testbenches load them with 150 fF across the pair and 20 fF of wiring on each side.
 - In operation TEST is held low and TRIM holds the code that the production trim wrote (see Test mode and trim). TDAC may then take any value.
 - MEAN is driven like the other digital pins. RSSI sources its current into a resistor to GND on the board, and it holds its ratio with up to 1.5 V across that resistor at 3.0 V. The testbenches use 60 kOhm, which is 1.5 V at 250 uA of mean photocurrent.
@@ -53,7 +53,7 @@ Connecting the receiver
 Results
 -------
 
-The transistor figures come from the sign-off run ``signoff run signoff/receiver.toml`` of commit b0e2ecc. Every one of them is *extracted*: tia and input_stage run from their extracted layouts and the other cells, mean_loop among them, from the schematic. The model figures (marked *model*) come from the model testbench in the same run. The Vce rows run at 3.6 V and 105 C at each corner they name, and power is held at tt alone. The rows below the model rows are the project's own, beyond the specification. The two mean-mode overload rows come from ``signoff sim signoff/receiver.toml prbs_mean_overload`` on the files of commit d2a75f1, because that testbench's output was corrupted in the sign-off run (see Design failures, section Mean-cancellation loop). The follower clamp's collectors moved from VFC to IN after that run (commits 62b17a2 and c73107c). The rows that the move can shift were run again at tt and at their worst corners, and are given under Overload and in Design failures, section Acquisition record with data. The table is not yet from a sign-off run of that commit.
+The transistor figures come from the sign-off run ``signoff run signoff/receiver.toml`` of commit b0e2ecc. Every one of them is *extracted*: tia and input_stage run from their extracted layouts and the other cells, mean_loop among them, from the schematic. The model figures (marked *model*) come from the model testbench in the same run. The Vce rows run at 3.6 V and 105 C at each corner they name, and power is held at tt alone. The rows below the model rows are the project's own, beyond the specification. The two mean-mode overload rows come from ``signoff sim signoff/receiver.toml prbs_mean_overload`` on the files of commit d2a75f1, because that testbench's output was corrupted in the sign-off run (see Design failures, section Mean-cancellation loop).
 
 =======================================  ==============  =========  ======  =========  ========  =========  ========
 Figure                                   Limit           View       tt      slow_cold  slow_hot  fast_cold  fast_hot
@@ -111,7 +111,7 @@ The mode needs DC-balanced data. It was simulated with PRBS7 only. Plain PRBS7 h
 Acquisition and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From dark, a DC light step of 10 uA or 250 uA is taken over by the sink to within 0.5 uA or 2 %, whichever is larger, in 0.93 to 2.35 us over the corners (acquisition row). With data, from dark with MEAN high and the light switched on to unipolar PRBS7 at 5 Gb/s from 0 to 20 uA with 25 ps edges, the sink current averaged over one PRBS7 period stays within 0.5 uA of its settled point from 1.20 us after the light arrives, at tt. The settled point is the sink current averaged over the whole PRBS7 periods of the run's last 4 us, 9.958 uA against a mean photocurrent of 10 uA, and the two halves of that window agree within 0.002 uA. Errors at DOUTP/DOUTN end 0.65 us after the light, and the vertical eye then holds at 525 mV (figure acquisition). At 500 uA peak to peak the record of commit 77b59ce stopped 2.38 us after the light with timestep too small, with the sink at 76 uA, because every one saturated Q1 and Q2 until the sink had taken most of the mean (see Overload). With the follower clamp on IN the TIA stays out of saturation, and a rerun on commit 62b17a2 passed 4 us of light with no stop, with the sink at 122 uA (Design failures, section Acquisition record with data). The record on commit c73107c has no settle time recorded yet, and the item stays open in signoff/pending. Records: ``signoff sim records/receiver.toml acquisition_data_20 --corner tt`` on commit f17a872 (2 h 18 min on one core), before the clamp moved to IN, ``acquisition_data_500`` on commits 77b59ce and c73107c, and the figure from ``python3 doc/plots.py acquisition`` on commit ad5cfe5, which shows the 500 uA run of commit 77b59ce.
+From dark, a DC light step of 10 uA or 250 uA is taken over by the sink to within 0.5 uA or 2 %, whichever is larger, in 0.93 to 2.35 us over the corners (acquisition row). With data, from dark with MEAN high and the light switched on to unipolar PRBS7 at 5 Gb/s from 0 to 20 uA with 25 ps edges, the sink current averaged over one PRBS7 period stays within 0.5 uA of its settled point from 1.20 us after the light arrives, at tt. The settled point is the sink current averaged over the whole PRBS7 periods of the run's last 4 us, 9.958 uA against a mean photocurrent of 10 uA, and the two halves of that window agree within 0.002 uA. Errors at DOUTP/DOUTN end 0.65 us after the light, and the vertical eye then holds at 525 mV (figure acquisition). At 500 uA peak to peak the record stops 2.38 us after the light with timestep too small, with the sink at 76 uA, and gives no settle time. Until the sink has taken most of the mean, every one saturates Q1 and Q2 (X falls to about 0.27 V), pulls VCAS down by about 0.4 V and swings VT between 1.81 and 2.25 V, and the transient fails to converge at one of those transitions with any step, tolerance or solver tried. A clamp at X or a stiffer VCAS would have to keep Q1 and Q2 out of saturation first, and the item stays open in signoff/pending. Records: ``signoff sim records/receiver.toml acquisition_data_20 --corner tt`` on commit f17a872 (2 h 18 min on one core), ``acquisition_data_500`` on commit 77b59ce, and the figure from ``python3 doc/plots.py acquisition`` on commit ad5cfe5.
 
 Raising MEAN starts an acquisition from a discharged integrator, and data is not valid until the loop has settled. Lowering MEAN discharges INT, and the TIA then takes the whole photocurrent, which the follower clamp keeps within the Vce limit (see Overload). Test mode and the production trim must run with MEAN low, because in mean mode the loop would sink the test DAC current. The trim code stays in force with MEAN high, where it keeps the sunk current close to the mean photocurrent and so sets the RSSI error at the low end. With no light the loop centres the threshold on the dark level, the sink carries almost nothing, and DOUTP/DOUTN toggle on noise, as in any receiver that removes the mean. RSSI then reads near zero and can serve as a loss-of-signal indication.
 
@@ -219,18 +219,9 @@ Overload
 
 A positive photocurrent I leaves IN through Rf and lowers F by Rf I, so the follower's Vce grows by the same amount. The follower collectors of each TIA therefore sit on their own rail VFC, about 190 Ohm of rppd below VT, decoupled by 1.9 pF of MIM. The PTAT follower current drops 0.28 V there at 27 C (ac testbench operating point at tt, commit 3be5eae). The mean photocurrent flows through the VPD filter resistor, which at 250 uA drops about 0.25 V and leaves the photodiode more than 1.7 V of reverse bias at 3.0 V.
 
-Unipolar light reaches the TIA whole with MEAN low, at start-up and during an acquisition. Rf can carry about +300 uA at tt before F falls to the follower clamp, which then holds F about 1.45 V below VFC and so keeps Q3 inside the Vce limit. The clamp's collectors sit on IN, so it also takes the rest of the light out of IN into the follower sink, and the TIA loop stays closed through it. In a DC sweep to +1 mA at tt, X stays at or above 1.27 V and VCAS at 1.576 V, so Q1 and Q2 stay out of saturation (scratch run, commit 62b17a2). With the collectors on VFC, as first built, the excess entered Q1's base, and beyond about +300 uA Q1 and Q2 saturated with X near 0.3 V and VCAS pulled down to 1.07 V. The clamp's base sits below VFC by a drop of a PTAT current in 4.1 kOhm plus the current of 17 kOhm to GND, which cancels the clamp's own Vbe drift. The clamp devices run without self-heating, because they carry no current outside overload. Its four collectors add about 28 fF to IN, which costs about 0.25 GHz of bandwidth at tt and at slow_hot. The replica TIA carries the same clamp on INR, and it has its own cascode bias VCASR so that light on IN does not pull down the replica's cascode.
+Unipolar light reaches the TIA whole with MEAN low, at start-up and during an acquisition. Beyond about +300 uA the TIA loop would open, X would fall until Q2 saturates, and Q3 would turn off while VFC rises toward VT, which took Q3 to 2.04 to 2.06 V at +1 mA before the clamp. A follower clamp from VFC to F keeps Q3 conducting. Its base sits below VFC by a drop of a PTAT current in 4.1 kOhm plus the current of 17 kOhm to GND, which cancels the clamp's own Vbe drift, and the replica TIA has its own cascode bias VCASR so that light on IN does not pull down the replica's cascode.
 
-The soa testbench sweeps a DC photocurrent from 0 to +1 mA and from 0 to -250 uA with MEAN low and with MEAN high at 3.6 V and 105 C, and scans the Vce of every npn13G2. It also scans a VCC ramp from 0 in 1 us with 1 mA of DC light, and a mean-mode acquisition followed by MEAN falling under 500 uA of DC light. During that ramp the TIA saturates while VT is low and leaves saturation within about 2 ns once the clamp can take the light. With the clamp on IN the largest Vce is as follows (``signoff sim signoff/receiver.toml soa`` at each corner, commit c73107c).
-
-==========================================  ======  ========  ========
-Largest npn13G2 Vce at 3.6 V, 105 C (V)     tt      slow_hot  fast_hot
-==========================================  ======  ========  ========
-DC sweeps, -250 uA to +1 mA, both modes     1.449   1.471     1.432
-Start-up with light, MEAN rising, falling   1.450   1.472     1.433
-==========================================  ======  ========  ========
-
-The prbs_overload testbench sends PRBS7 at +-250 uA error-free at every corner, and the mean-mode overload testbench sends unipolar PRBS7 from 0 to 500 uA with MEAN high (all in the Results table). With the follower collectors on VT the balanced sweep to +250 uA reaches 1.63 V at fast_hot (scratch run).
+The soa testbench sweeps a DC photocurrent from 0 to +1 mA and from 0 to -250 uA with MEAN low and with MEAN high at 3.6 V and 105 C, and scans the Vce of every npn13G2 (1.460 V at worst, at slow_hot). It also scans a VCC ramp from 0 in 1 us with 1 mA of DC light, and a mean-mode acquisition followed by MEAN falling under 500 uA of DC light (1.467 V at worst, at slow_hot). The prbs_overload testbench sends PRBS7 at +-250 uA error-free at every corner, and the mean-mode overload testbench sends unipolar PRBS7 from 0 to 500 uA with MEAN high (all in the Results table). With the follower collectors on VT the balanced sweep to +250 uA reaches 1.63 V at fast_hot (scratch run).
 
 Corner crossings
 ----------------

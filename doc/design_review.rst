@@ -171,7 +171,7 @@ The drawn tia and input_stage were read from their scripts, built, extracted wit
    * - R21
      - Unipolar light with MEAN low, at start-up and during an acquisition reaches the TIA whole. A DC sweep to +1 mA took Q3 to 2.04 to 2.06 V at 3.6 V.
      - serious
-     - A follower clamp to F keeps Q3 conducting, with its base below VFC by a drop that cancels the clamp's own Vbe drift, and the replica has its own cascode bias VCASR. The clamp first drew its current from VFC, which left the light beyond Rf's range in Q1's base, so Q1 and Q2 saturated beyond about +300 uA and the 500 uA acquisition record stopped. Its collectors now sit on IN, so it takes that light out of IN and the TIA loop stays closed to +1 mA.
+     - A follower clamp from VFC to F keeps Q3 conducting, with its base below VFC by a drop that cancels the clamp's own Vbe drift, and the replica has its own cascode bias VCASR.
      - rows overload_vce (-250 uA to +1 mA with MEAN low and high), transient_vce (start-up with light, acquisition and MEAN falling) and mean_overload_vce
    * - R22
      - In the four-channel array an aggressor's IN couples through 10 fF and the bond wires at about -30 dB, short of -35 dB.

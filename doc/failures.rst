@@ -105,7 +105,7 @@ Layout of input_stage
 Follower clamp
 --------------
 
-- A DC photocurrent sweep of the channel to +1 mA at tt, 3.6 V and 105 C took Q3 to 2.04 V (scratch run before the clamp). F falls by Rf I, VFC rises as the photocurrent takes the follower sink's current over from Q3, and beyond about 550 uA the loop opens, X falls until Q2 saturates, Q3 turns off and VFC rises to VT. A follower clamp to F now holds Q3 near 1.45 V. Its collectors first sat on VFC and were later moved to IN (see Acquisition record with data).
+- A DC photocurrent sweep of the channel to +1 mA at tt, 3.6 V and 105 C took Q3 to 2.04 V (scratch run before the clamp). F falls by Rf I, VFC rises as the photocurrent takes the follower sink's current over from Q3, and beyond about 550 uA the loop opens, X falls until Q2 saturates, Q3 turns off and VFC rises to VT. The follower clamp from VFC to F now holds Q3 near 1.45 V.
 - The first clamp took its base from a diode-connected npn13G2 below VFC and 16 kOhm to GND. It held Q3 at 1.43 to 1.45 V at 105 C, but two base-emitter voltages that fall with temperature put it at 1.57 V at 27 C and 1.70 V at slow_cold with +1 mA of light. The base now sits below VFC by a drop that cancels the clamp's own Vbe drift.
 - A clamp referred to a PTAT drop alone (22 kOhm carrying a PTAT current) fell below Q3's Vce at +250 uA at -40 C. It took 96 to 100 % of the follower current at +250 uA at slow_cold and fast_cold, which opens the TIA loop inside the overload range, and its base current through 22 kOhm raised the level to 1.51 to 1.55 V at 105 C. The drop is now 4.1 kOhm carrying the PTAT current plus the current of 17 kOhm to GND.
 - With one VCAS for both TIAs, +1 mA of light pulled VCAS from 1.70 to about 1.1 V at slow_cold, and the replica's cascode reached 1.503 V of Vce at 3.6 V and -40 C. The replica now has its own cascode bias VCASR.
@@ -181,53 +181,6 @@ Acquisition record with data
 - The acquisition checkpoints kept reporting every mark up to 20 us after the 500 uA run had stopped, because the control loop resumed the stopped analysis at each mark. It now stops at the first mark that the run did not reach.
 - A rerun of the 500 uA record emptied the folder of the run before, because ``signoff sim`` clears its output folder, so runs worth keeping are copied out first.
 - The CI run of commit b9e3190 (46 minutes) lost four figures. The model testbench exited at every corner because the session, after restarting on the nodeset deck, held no results of its first op, and it now runs that op again in the new process (model at tt then met both rows). The testmode run at slow_cold passed signoff's 30-minute limit, because its dark sweeps with TRIM 17 found their first points only by ngspice's transient op and many later points fell back to stepping from scratch (656 s for one sweep). The RSSI sweep at fast_cold and the light raised to the mean at fast_hot, both with the loop closed, found no operating point in either try. A closed mean loop solved from scratch remains a hazard, and these rows are open in the pending list.
-- The cause of the 500 uA stop was in the TIA. A DC sweep of the channel at tt (scratch run) shows it linear only to about +310 uA. There the follower clamp holds F near 0.43 V, Rf can carry no more, and the rest of the light has no way out of IN but Q1's base. The loop opens, Q1 and Q2 saturate with X at 0.30 V, Rc carries about 12.6 mA instead of 3.3 mA, and VCAS falls from 1.58 to 1.07 V. The clamp's collectors sat on VFC, so it kept Q3 inside the Vce limit but took none of the light. A clamp at X or a stiffer VCAS alone would still have left the excess in Q1's base, so neither was built.
-- The clamp's collectors now sit on IN, and the replica's on INR. Beyond Rf's range the clamp takes the excess out of IN into the follower sink, and the TIA loop closes through it. In the same sweep to +1 mA, X stays at or above 1.27 V, IN within 0.823 to 0.844 V and VCAS at 1.576 V. The four collectors add about 28 fF to IN (a capacitor of that size on IN of the unchanged channel gives the same bandwidth), which costs 0.25 GHz of bandwidth at tt and slow_hot.
-- Two clamp devices on IN instead of four took Q3 to 1.503 V at slow_hot, 3.6 V and +1 mA (scratch soa run), because VFC rises toward VT as the clamp takes Q3's current, and each device's Vbe grows with its share. With Rcl shortened to 3.6 kOhm the two devices met the Vce rows, but the mean-mode overload testbench at tt then needed its fallback in both raises of the light to the mean with the loop closed. A replay of that sweep failed with 3.6 kOhm whether the clamp sat on VFC or IN, and passed with 4.1 kOhm and three or four devices on IN, so Rcl stays at 4.1 kOhm with four devices.
-- With the clamp on IN, the soa testbench's start-up with 1 mA of light stopped with timestep too small 0.58 us into the ramp at fast_hot and 0.61 us at tt. The TIA, saturated while VT is low, now leaves saturation about 2 ns after the clamp can take the light, and the run's 10 ns steps could not follow. That transient now takes steps of at most 1 ns.
-- With the clamp on IN (commit 62b17a2), the mean-mode overload testbench at slow_hot, 3.6 V and 105 C found no operating point where it raises the light from dark to the mean with the loop closed, in the normal try or the fallback ("timestep too small" at the bias core's QA after gmin and source stepping failed). A replay of that sweep from the testbench's deck, with the nodesets that the unchanged netlist's own run wrote, passed with the unchanged netlist and failed with the clamp on IN. It passed with self-heating off in the eight clamp devices, also from the nodesets of the clamp's own run, where the unchanged netlist failed too. Those devices carry no current without overload, where the kit's thermal node is known to misbehave in Newton, so they now run without self-heating, as the VCAS diodes and the bias core do. At 1 mA of light each carries at most about 0.2 mA at 0.3 V, which heats it by less than 1 K.
-- The same raise still needs the fallback in two of the four runs of commit c73107c: 2 of 9 analyses at slow_hot (3.0 V) and at tt with 3.6 V and 105 C, while slow_hot with 3.6 V and 105 C and tt at 3.3 V need none (the unchanged netlist needed none in these four runs and fails at fast_hot, see signoff/pending). In dark the closed loop rests with INT at 0.16 V and the sink off, and the testbench raises the light to the mean in five steps of about 50 uA, so Newton has to move INT by about 1 V with the sink in weak inversion. A replay of the failing run at slow_hot with steps of 10 uA solved every point, with INT rising smoothly from 0.81 V at 10 uA to 1.84 V at 250 uA. No row fails through it, and the step size lies in the testbench's script, which this change did not touch.
-
-The rows that the clamp on IN can move were run before the change (commit 0871538) and after it (commit c73107c) with ``signoff sim signoff/receiver.toml BENCH --corner CORNER``. The soa rows run at 3.6 V and 105 C with the corner's process, and the After column's start-up transient takes the 1 ns steps above. Every row is met in both.
-
-==============================================  =========  ======  =====
-Figure                                          Corner     Before  After
-==============================================  =========  ======  =====
-Bandwidth (GHz)                                 tt         4.782   4.526
-Bandwidth (GHz)                                 slow_hot   4.024   3.777
-Transimpedance (dBOhm)                          tt         62.32   62.32
-Transimpedance (dBOhm)                          slow_hot   63.00   63.00
-Input noise (uA rms)                            tt         0.281   0.286
-Input noise (uA rms)                            slow_hot   0.330   0.337
-Noise density (pA/rtHz)                         tt         4.75    4.83
-Noise density (pA/rtHz)                         slow_hot   5.58    5.70
-TIA loop phase margin (deg)                     tt         65.7    66.8
-TIA loop phase margin (deg)                     fast_cold  64.9    65.7
-Regulator phase margin (deg)                    tt         64.7    64.6
-Regulator phase margin (deg)                    fast_cold  65.8    65.8
-Start-up settling (us)                          tt         0.963   0.963
-Comparator eye, 20 uA pp (mV)                   tt         598.5   599.5
-Errors, comparator and DOUTP/DOUTN, 20 uA pp    tt         0       0
-Power (mW)                                      tt         54.31   54.31
-Errors at DOUTP/DOUTN, +-250 uA                 tt         0       0
-Largest Vce, PRBS (V)                           tt         1.181   1.181
-Largest Vce, DC sweeps to +1 mA (V)             tt         1.446   1.449
-Largest Vce, DC sweeps to +1 mA (V)             slow_hot   1.462   1.471
-Largest Vce, DC sweeps to +1 mA (V)             fast_hot   1.436   1.432
-Largest Vce, start-up and MEAN (V)              tt         1.452   1.450
-Largest Vce, start-up and MEAN (V)              slow_hot   1.468   1.472
-Largest Vce, start-up and MEAN (V)              fast_hot   1.441   1.433
-Mean-mode errors, 0 to 500 uA                   tt         0       0
-Mean-mode errors, 0 to 500 uA                   slow_hot   0       0
-Mean-mode Vce, 0 to 500 uA (V)                  tt         1.380   1.379
-Mean-mode Vce, 0 to 500 uA (V)                  slow_hot   1.419   1.395
-Acquisition, 10 and 250 uA steps (us)           tt         1.554   1.554
-Mean loop phase margin (deg)                    tt         78.7    78.7
-==============================================  =========  ======  =====
-
-The static calculation of the mean-mode overload testbench puts the settled threshold of plain PRBS7 at 500 uA pp +6.40 uA from the data's mean at tt instead of +8.99 uA, because the largest ones (about +290 uA about the mean at tt) now reach the clamp.
-
-The record on commit 62b17a2 ran past the old stop without trouble and was halted after 4 us of light, to run again on commit c73107c. Over those 4 us X fell to 0.90 V at its lowest, which leaves Q2 about 0.2 V of Vce, and spent 2.1 % of the time below 1.0 V, while VCAS stayed within 1.572 to 1.580 V and VT within 2.035 to 2.144 V. The sink averaged 4.4, 37.4, 82.4 and 121.6 uA over the PRBS7 periods ending at 1, 2, 3 and 4 us.
 
 Testbench run time
 ------------------
@@ -261,3 +214,4 @@ prbs_mean_overload  slow_hot   391     361
 ==================  =========  ======  =====
 
 Scaled by these ratios, the 6073 s of the CI run would fall to about 4800 s, with both fast_hot runs of prbs_mean_overload now complete, which is a fifth less and well short of the half that was aimed at. prbs keeps the two periods that its rows name, prbs_mean_overload keeps two periods and 5 ps for its Vce, and neither KLU nor a cure for the gmin stepping in dacs could be kept.
+

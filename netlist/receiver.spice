@@ -34,30 +34,25 @@ xrfcr VT VFCR GND rppd w=4u l=2.7u
 xcfcr VFCR GND cap_cmim w=36u l=36u
 
 * follower clamps
-* qc holds f about 1.45 v below the rail once the photocurrent is more than rf can carry, so
-* that q3 stays inside the vce limit. its collectors are on in, so that it takes that excess
-* out of in: the tia loop then stays closed through qc, and q1 and q2 keep out of saturation
-* up to 1 mA of light. the drop across rcl is ptat from the bias sink plus ctat from rcg,
-* which cancels qc's own vbe over temperature and puts the clamp near 1.45 v at every corner.
+* qc takes the sink current over from q3 once f falls about 1.45 v below the rail, so q3
+* stays inside the vce limit when the photocurrent is more than rf can carry. the drop
+* across rcl is ptat from the bias sink plus ctat from rcg, which cancels qc's own vbe
+* over temperature and puts the clamp near 1.45 v at every corner.
 * 4.1 kohm, so that qc's base current moves the clamp by 20 mv at most
 xrcl VFC CLB GND rppd w=1u l=15.8u
 * 17 kohm, a ctat current of about 64 uA
 xrcg CLB GND GND rppd w=1u l=65u
-* four instances, because vfc rises toward vt as qc takes over q3's current, and fewer
-* instances at a higher current each took q3 past the vce limit at 1 mA. no self-heating: qc
-* carries no current without overload and at most 0.2 mA each at 1 mA of light (under 1 K),
-* while its thermal nodes stopped the closed mean loop's raise of the light at slow_hot
-xqc1 IN CLB F GND npn13G2 Nx=1 selft=0
-xqc2 IN CLB F GND npn13G2 Nx=1 selft=0
-xqc3 IN CLB F GND npn13G2 Nx=1 selft=0
-xqc4 IN CLB F GND npn13G2 Nx=1 selft=0
-* the replica's copy, so that inr carries the same clamp as in
+* four instances carry the whole 2 mA sink current
+xqc1 VFC CLB F GND npn13G2 Nx=1
+xqc2 VFC CLB F GND npn13G2 Nx=1
+xqc3 VFC CLB F GND npn13G2 Nx=1
+xqc4 VFC CLB F GND npn13G2 Nx=1
 xrclr VFCR CLBR GND rppd w=1u l=15.8u
 xrcgr CLBR GND GND rppd w=1u l=65u
-xqcr1 INR CLBR FR GND npn13G2 Nx=1 selft=0
-xqcr2 INR CLBR FR GND npn13G2 Nx=1 selft=0
-xqcr3 INR CLBR FR GND npn13G2 Nx=1 selft=0
-xqcr4 INR CLBR FR GND npn13G2 Nx=1 selft=0
+xqcr1 VFCR CLBR FR GND npn13G2 Nx=1
+xqcr2 VFCR CLBR FR GND npn13G2 Nx=1
+xqcr3 VFCR CLBR FR GND npn13G2 Nx=1
+xqcr4 VFCR CLBR FR GND npn13G2 Nx=1
 
 * reference filter, corner near 100 MHz
 * kept near 100 ohm because input_stage draws its base current through it
