@@ -111,7 +111,7 @@ The mode needs DC-balanced data. It was simulated with PRBS7 only. Plain PRBS7 h
 Acquisition and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From dark, a DC light step of 10 uA or 250 uA is taken over by the sink to within 0.5 uA or 2 %, whichever is larger, in 0.93 to 2.35 us over the corners (acquisition row). With data, from dark with MEAN high and the light switched on to unipolar PRBS7 at 5 Gb/s from 0 to 20 uA with 25 ps edges, the sink current averaged over one PRBS7 period stays within 0.5 uA of its settled point from 1.20 us after the light arrives, at tt. The settled point is the sink current averaged over the whole PRBS7 periods of the run's last 4 us, 9.958 uA against a mean photocurrent of 10 uA, and the two halves of that window agree within 0.002 uA. Errors at DOUTP/DOUTN end 0.65 us after the light, and the vertical eye then holds at 525 mV (figure acquisition). At 500 uA peak to peak the record stops 2.38 us after the light with timestep too small, with the sink at 76 uA, and gives no settle time. Until the sink has taken most of the mean, every one saturates Q1 and Q2 (X falls to about 0.27 V), pulls VCAS down by about 0.4 V and swings VT between 1.81 and 2.25 V, and the transient fails to converge at one of those transitions with any step, tolerance or solver tried. A clamp at X or a stiffer VCAS would have to keep Q1 and Q2 out of saturation first, and the item stays open in signoff/pending. Records: ``signoff sim records/receiver.toml acquisition_data_20 --corner tt`` on commit f17a872 (2 h 18 min on one core), ``acquisition_data_500`` on commit 77b59ce, and the figure from ``python3 doc/plots.py acquisition`` on commit ad5cfe5.
+From dark, a DC light step of 10 uA or 250 uA is taken over by the sink to within 0.5 uA or 2 %, whichever is larger, in 0.93 to 2.35 us over the corners (acquisition row). With data, from dark with MEAN high and the light switched on to unipolar PRBS7 at 5 Gb/s from 0 to 20 uA with 25 ps edges, the sink current averaged over one PRBS7 period stays within 0.5 uA of its settled point from 1.20 us after the light arrives, at tt. The settled point is the sink current averaged over the whole PRBS7 periods of the run's last 4 us, 9.958 uA against a mean photocurrent of 10 uA, and the two halves of that window agree within 0.002 uA. Errors at DOUTP/DOUTN end 0.65 us after the light, and the vertical eye then holds at 525 mV (figure acquisition). At 500 uA peak to peak the record stops 2.38 us after the light with timestep too small, with the sink at 76 uA, and gives no settle time. Until the sink has taken most of the mean, every one saturates Q1 and Q2 (X falls to about 0.27 V), pulls VCAS down by about 0.4 V and swings VT between 1.81 and 2.25 V, and the transient fails to converge at one of those transitions with any step, tolerance or solver tried. Beyond about +310 uA the light leaves IN only through Q1's base, so a clamp at X or a stiffer VCAS would not help. The follower clamp's collectors on IN take that light out of IN and carried the run past its stop, but they also cost three DC operating points in sign-off, so the change is not in this release and the item stays open in signoff/pending (Design failures, section Acquisition record with data). Records: ``signoff sim records/receiver.toml acquisition_data_20 --corner tt`` on commit f17a872 (2 h 18 min on one core), ``acquisition_data_500`` on commit 77b59ce, and the figure from ``python3 doc/plots.py acquisition`` on commit ad5cfe5.
 
 Raising MEAN starts an acquisition from a discharged integrator, and data is not valid until the loop has settled. Lowering MEAN discharges INT, and the TIA then takes the whole photocurrent, which the follower clamp keeps within the Vce limit (see Overload). Test mode and the production trim must run with MEAN low, because in mean mode the loop would sink the test DAC current. The trim code stays in force with MEAN high, where it keeps the sunk current close to the mean photocurrent and so sets the RSSI error at the low end. With no light the loop centres the threshold on the dark level, the sink carries almost nothing, and DOUTP/DOUTN toggle on noise, as in any receiver that removes the mean. RSSI then reads near zero and can serve as a loss-of-signal indication.
 

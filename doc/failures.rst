@@ -181,6 +181,8 @@ Acquisition record with data
 - The acquisition checkpoints kept reporting every mark up to 20 us after the 500 uA run had stopped, because the control loop resumed the stopped analysis at each mark. It now stops at the first mark that the run did not reach.
 - A rerun of the 500 uA record emptied the folder of the run before, because ``signoff sim`` clears its output folder, so runs worth keeping are copied out first.
 - The CI run of commit b9e3190 (46 minutes) lost four figures. The model testbench exited at every corner because the session, after restarting on the nodeset deck, held no results of its first op, and it now runs that op again in the new process (model at tt then met both rows). The testmode run at slow_cold passed signoff's 30-minute limit, because its dark sweeps with TRIM 17 found their first points only by ngspice's transient op and many later points fell back to stepping from scratch (656 s for one sweep). The RSSI sweep at fast_cold and the light raised to the mean at fast_hot, both with the loop closed, found no operating point in either try. A closed mean loop solved from scratch remains a hazard, and these rows are open in the pending list.
+- The cause of the 500 uA stop is in the TIA. A DC sweep of the channel at tt (scratch run) is linear only to about +310 uA. There the follower clamp holds F near 0.43 V, Rf can carry no more, and the rest of the light leaves IN only through Q1's base, so Q1 and Q2 saturate with X at 0.30 V, Rc carries about 12.6 mA instead of 3.3 mA and VCAS falls from 1.58 to 1.07 V. The clamp's collectors sit on VFC, so it keeps Q3 inside the Vce limit but takes none of the light, and a clamp at X or a stiffer VCAS would still leave the excess in Q1's base.
+- Moving the clamp's collectors to IN (and the replica's to INR, commits 62b17a2 and c73107c) took the excess out of IN. In the sweep to +1 mA X then stayed at or above 1.27 V and VCAS at 1.576 V, the 500 uA record ran past its old stop (halted at 4 us of light, X never below 0.90 V), and every row was met in single runs at tt and the worst corners. The four collectors add about 28 fF to IN, which cost 0.25 GHz of bandwidth (4.78 to 4.53 GHz at tt, 4.02 to 3.78 GHz at slow_hot) and raised the input noise from 0.330 to 0.337 uA at slow_hot. In the CI run of the merge, commit f24318d, however, three DC analyses that had solved without the change failed: the model testbench's second op at tt in both tries, the overload static sweep of prbs_mean_overload from 244 to 260 uA at fast_cold in both tries, and the four threshold sweeps of mismatch sample 22 needed the fallback. With the clamp on IN its base-collector junction is forward biased by about 0.36 V at rest (CLB 1.18 V, IN 0.823 V at tt), a second path between F and IN that Newton has to settle. The change was backed out to keep the operating points solving at the first try, and the clamp on IN, with its convergence, is left to the work on mean mode to 1 mA peak to peak, which needs a negative-side path at IN as well.
 
 Testbench run time
 ------------------
