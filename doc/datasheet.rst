@@ -48,49 +48,51 @@ Connecting the receiver
 - DOUTP and DOUTN drive the CDR directly. The testbenches load them with 150 fF across the pair and 20 fF of wiring on each side.
 - In operation TEST is held low and TRIM holds the code that the production trim wrote (see Test mode and trim). TDAC may then take any value.
 - MEAN is driven like the other digital pins. RSSI sources its current into a resistor to GND on the board, and it holds its ratio with up to 1.5 V across that resistor at 3.0 V. The testbenches use 60 kOhm, which is 1.5 V at 250 uA of mean photocurrent.
-- The supply current is 16.4 mA at 3.3 V and 27 C, which is 54.1 mW (prbs testbench, sign-off run of commit b0e2ecc). The mean loop's transconductor stays biased with MEAN low.
+- The supply current is 16.5 mA at 3.3 V and 27 C, which is 54.3 mW (prbs testbench, sign-off run of commit 294bc89). The mean loop's transconductor stays biased with MEAN low.
 
 Results
 -------
 
-The transistor figures come from the sign-off run ``signoff run signoff/receiver.toml`` of commit b0e2ecc. Every one of them is *extracted*: tia and input_stage run from their extracted layouts and the other cells, mean_loop among them, from the schematic. The model figures (marked *model*) come from the model testbench in the same run. The Vce rows run at 3.6 V and 105 C at each corner they name, and power is held at tt alone. The rows below the model rows are the project's own, beyond the specification. The two mean-mode overload rows come from ``signoff sim signoff/receiver.toml prbs_mean_overload`` on the files of commit d2a75f1, because that testbench's output was corrupted in the sign-off run (see Design failures, section Mean-cancellation loop).
+The transistor figures come from the sign-off run ``signoff run signoff/receiver.toml`` in ``.ci/run`` on a clean clone of commit 294bc89. Every one of them is *extracted*: tia and input_stage run from their extracted layouts and the other cells, mean_loop among them, from the schematic. The model figures (marked *model*) come from the model testbench in the same run. The Vce rows run at 3.6 V and 105 C at each corner they name, and power is held at tt alone. The rows below the model rows are the project's own, beyond the specification.
 
 =======================================  ==============  =========  ======  =========  ========  =========  ========
 Figure                                   Limit           View       tt      slow_cold  slow_hot  fast_cold  fast_hot
 =======================================  ==============  =========  ======  =========  ========  =========  ========
-Transimpedance X - XF (dBOhm)            59 to 65        extracted  62.32   63.02      63.00     61.46      61.58
-Bandwidth (GHz)                          at least 3.5    extracted  4.77    4.04       4.02      5.69       5.57
+Transimpedance X - XF (dBOhm)            59 to 65        extracted  62.32   63.02      63.00     61.47      61.59
+Bandwidth (GHz)                          at least 3.5    extracted  4.78    4.05       4.02      5.71       5.58
 Input noise, 1 MHz to 3.5 GHz (uA rms)   at most 0.7     extracted  0.281   0.248      0.330     0.245      0.318
-Noise density, average (pA/rtHz)         7.5 (stretch)   extracted  4.75    4.20       5.58      4.13       5.37
+Noise density, average (pA/rtHz)         7.5 (stretch)   extracted  4.75    4.19       5.58      4.13       5.37
 Comparator errors, 254 bits              0               extracted  0       0          0         0          0
-Comparator vertical eye (mV)             at least 100    extracted  595     476        671       521        724
+Comparator vertical eye (mV)             at least 100    extracted  598     478        674       523        727
 DOUTP/DOUTN errors, 254 bits             0               extracted  0       0          0         0          0
-Power (mW)                               at most 75      extracted  54.1
-Test-mode error (uA)                     at most 0.3     extracted  0.027   0.024      0.027     0.070      0.087
-Test DAC largest step (uA)               at most 0.2     extracted  0.120   0.081      0.132     0.109      0.171
-Trim DAC largest step (uA)               at most 0.4     extracted  0.200   0.135      0.220     0.181      0.285
-Trim DAC range, smaller end (uA)         at least 4      extracted  6.20    4.20       6.82      5.62       8.83
-Largest npn13G2 Vce, PRBS (V)            at most 1.5     extracted  1.178              1.177                1.178
-TIA loop phase margin (deg)              at least 45     extracted  65.7    65.8       67.9      65.0       65.9
-Regulator phase margin (deg)             at least 45     extracted  64.7    64.9       68.2      65.9       66.4
+Power (mW)                               at most 75      extracted  54.3
+Test-mode error (uA)                     at most 0.3     extracted  0.023   0.021      0.024     0.074      0.086
+Test DAC largest step (uA)               at most 0.2     extracted  0.121   0.082      0.133     0.110      0.172
+Trim DAC largest step (uA)               at most 0.4     extracted  0.201   0.136      0.221     0.182      0.286
+Trim DAC range, smaller end (uA)         at least 4      extracted  6.23    4.22       6.84      5.66       8.87
+Largest npn13G2 Vce, PRBS (V)            at most 1.5     extracted  1.181              1.179                1.181
+TIA loop phase margin (deg)              at least 45     extracted  65.7    65.7       67.9      64.9       65.9
+Regulator phase margin (deg)             at least 45     extracted  64.7    64.9       68.3      65.8       66.4
 Start-up settling (us)                   at most 10      extracted  0.96    1.06       0.99      1.00       0.94
-Model noise against .noise (%)           at most 15      model      0.52    2.15       0.35      1.01       0.00
-Model sensitivity at BER 1e-12 (uA pp)   at most 20      model      4.93    4.41       5.61      4.40       5.46
-Errors with VCC ripple, 254 bits         0               extracted  0       0          0         0          0
-Errors at +-250 uA, 254 bits             0               extracted  0       0          0         0          0
-Largest Vce, -250 uA to +1 mA DC (V)     at most 1.5     extracted  1.444              1.460                1.433
-Largest Vce, start-up and MEAN (V)       at most 1.5     extracted  1.450              1.467                1.439
+Model noise against .noise (%)           at most 15      model      0.42    2.06       0.26      0.94       0.07
+Model sensitivity at BER 1e-12 (uA pp)   at most 20      model      4.93    4.42       5.62      4.40       5.47
+Errors with VCC ripple, 127 bits         0               extracted  0       0          0         0          0
+Errors at +-250 uA, 127 bits             0               extracted  0       0          0         0          0
+Largest Vce, -250 uA to +1 mA DC (V)     at most 1.5     extracted  1.446              1.462                1.436
+Largest Vce, start-up and MEAN (V)       at most 1.5     extracted  1.452              1.468                1.442
 Mean mode errors, 0 to 20 uA (bits)      0               extracted  0       0          0         0          0
-Mean mode eye, 0 to 20 uA (mV)           none            extracted  595     476        671       521        724
+Mean mode eye, 0 to 20 uA (mV)           none            extracted  600     480        675       524        729
+Mean mode errors, 0 to 5 uA (bits)       0               extracted  0       0          0         0          0
+Mean mode eye, 0 to 5 uA (mV)            none            extracted  393     377        329       444        384
 Mean mode errors, 0 to 500 uA (bits)     0               extracted  0       0          0         0          0
-Mean mode Vce, 0 to 500 uA (V)           at most 1.5     extracted  1.396              1.431                1.376
+Mean mode Vce, 0 to 500 uA (V)           at most 1.5     extracted  1.380              1.419                1.379
 Mean mode noise (uA rms)                 at most 0.7     extracted  0.289   0.256      0.338     0.253      0.326
-Acquisition, 10 and 250 uA steps (us)    at most 5       extracted  1.43    2.35       1.69      1.23       0.93
-Mean loop phase margin (deg)             at least 45     extracted  77.6    82.2       76.3      90.1       72.2
-RSSI error, part of allowed error        at most 1       extracted  0.059   0.183      0.007     0.041      0.066
+Acquisition, 10 and 250 uA steps (us)    at most 5       extracted  1.55    2.53       1.85      1.32       1.01
+Mean loop phase margin (deg)             at least 45     extracted  78.7    83.5       77.2      92.1       73.2
+RSSI error, part of allowed error        at most 1       extracted  0.059   0.066      0.007     0.040      0.066
 =======================================  ==============  =========  ======  =========  ========  =========  ========
 
-Over the 30 fixed-seed mismatch samples at tt in the same run, the threshold before trim lies between -3.04 and +4.61 uA with a sigma of 2.13 uA, and after the production trim between -0.191 and +0.094 uA (limit within 0.5 uA). Two samples needed the second read. The test-mode prediction of each sample, made with that sample's own wafer-test LSB, lies within 0.006 to 0.113 uA of its true threshold (own limit 0.3 uA). On the same trimmed samples, with limiter and transconductor mismatch drawn, the mean-mode threshold lies between -0.212 and +0.226 uA of the mean photocurrent (limit within 0.5 uA), and the worst RSSI error is 0.75 of its allowance (sample 4). The stretch limit of 0.8 uA on the sigma before trim is missed. Each input_stage side and Q3 would need about 60 separate instances to reach it, which the budget for the load on X does not allow.
+Over the 30 fixed-seed mismatch samples at tt in the same run, the threshold before trim lies between -3.01 and +4.77 uA with a sigma of 2.17 uA, and after the production trim between -0.208 and +0.136 uA (limit within 0.5 uA). The test-mode prediction of each sample, made with that sample's own wafer-test LSB, lies within 0.001 to 0.094 uA of its true threshold (own limit 0.3 uA). On the same trimmed samples, with limiter and transconductor mismatch drawn, the mean-mode threshold lies between -0.309 and +0.218 uA of the mean photocurrent (limit within 0.5 uA), and the worst RSSI error is 0.976 of its allowance (sample 1), which leaves little margin. The stretch limit of 0.8 uA on the sigma before trim is missed. Each input_stage side and Q3 would need about 60 separate instances to reach it, which the budget for the load on X does not allow.
 
 The ripple row applies 50 mVpp of VCC ripple at 1.1 GHz, and the eye at the comparator output stays within 0.8 mV of the eye without ripple at every corner. At +-250 uA the comparator eye is 479 to 749 mV over the corners (same run).
 
@@ -106,7 +108,7 @@ With MEAN low a switch holds INT at GND, so the sink carries no current and adds
 Data the mode accepts
 ~~~~~~~~~~~~~~~~~~~~~
 
-The mode needs DC-balanced data. It was simulated with PRBS7 only. Plain PRBS7 has runs of up to seven equal bits and one more one than zeros in each 127-bit period. Unipolar PRBS7 from 0 to 20 uA and from 0 to 500 uA is received with no error at DOUTP/DOUTN at every corner (Results). The threshold error of the mean-mode threshold row is computed for PRBS7 with one zero added to the period, which makes it balanced, and lies within 0.23 uA of the mean photocurrent on the 30 trimmed samples. For plain PRBS7 at 20 uA peak to peak the same calculation gives +0.106 to +0.553 uA over those samples and +0.256 to +0.413 uA at the five corners without mismatch (mean testbench, sign-off run of commit b0e2ecc), because its extra one moves the balance point. Line codes with bounded disparity, such as 8b/10b or scrambled data, suit the mode. Data with long idle runs at one level moves the threshold toward the idle level.
+The mode needs DC-balanced data. It was simulated with PRBS7 only. Plain PRBS7 has runs of up to seven equal bits and one more one than zeros in each 127-bit period. Unipolar PRBS7 from 0 to 20 uA and from 0 to 500 uA is received with no error at DOUTP/DOUTN at every corner (Results). The threshold error of the mean-mode threshold row is computed for PRBS7 with one zero added to the period, which makes it balanced, and lies within 0.31 uA of the mean photocurrent on the 30 trimmed samples. For plain PRBS7 at 20 uA peak to peak the same calculation gives +0.039 to +0.539 uA over those samples (trim testbench) and +0.254 to +0.413 uA at the five corners without mismatch (mean testbench), both in the sign-off run of commit 294bc89, because its extra one moves the balance point. Line codes with bounded disparity, such as 8b/10b or scrambled data, suit the mode. Data with long idle runs at one level moves the threshold toward the idle level.
 
 Acquisition and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -118,7 +120,7 @@ Raising MEAN starts an acquisition from a discharged integrator, and data is not
 Photocurrent monitor
 ~~~~~~~~~~~~~~~~~~~~
 
-A copy of the sink, with the same gate, carries the same current because an amplifier-driven cascode holds its drain at the potential of IN. The amplifier takes IN's potential through its own PMOS follower. The copy's current flows into a cascoded 10:1 HV PMOS mirror, which sources a tenth of it out of the RSSI pin. The RSSI error row allows 5 % + 0.1 uA of I_mean/10 from 5 to 250 uA of mean photocurrent after the production trim. At the five corners without mismatch the worst error is 0.007 to 0.183 of that allowance, and over the 30 trimmed samples at tt it is at most 0.75 (sign-off run of commit b0e2ecc). The mismatch of the copy, the mirror and the residual threshold set the error at the low end.
+A copy of the sink, with the same gate, carries the same current because an amplifier-driven cascode holds its drain at the potential of IN. The amplifier takes IN's potential through its own PMOS follower. The copy's current flows into a cascoded 10:1 HV PMOS mirror, which sources a tenth of it out of the RSSI pin. The RSSI error row allows 5 % + 0.1 uA of I_mean/10 from 5 to 250 uA of mean photocurrent after the production trim. At the five corners without mismatch the worst error is 0.007 to 0.066 of that allowance, and over the 30 trimmed samples at tt it is at most 0.976 (sign-off run of commit 294bc89). The mismatch of the copy, the mirror and the residual threshold set the error at the low end.
 
 .. figure:: figures/rssi.png
 
@@ -496,9 +498,9 @@ The plots are made by ``make plots`` (doc/plots.py and doc/layout_plots.py) from
 Known limits
 ------------
 
-- The offset sigma before trim is 2.13 uA over the 30 mismatch samples at tt (sign-off run of commit b0e2ecc), against the stretch limit of 0.8 uA. The trim takes it out (the threshold after trim stays within 0.28 uA from -40 to 105 C), but the trim range at tt, 6.2 uA at its smaller end, is only about 3 sigma of that spread, so a die further out cannot be trimmed to zero. The spread was simulated at tt alone.
+- The offset sigma before trim is 2.17 uA over the 30 mismatch samples at tt (sign-off run of commit 294bc89), against the stretch limit of 0.8 uA. The trim takes it out (the threshold after trim stays within 0.28 uA from -40 to 105 C), but the trim range at tt, 6.2 uA at its smaller end, is only about 3 sigma of that spread, so a die further out cannot be trimmed to zero. The spread was simulated at tt alone.
 - The worst supply rejection is 19.5 uA per V near 87 MHz at slow_hot (``make psrr``, commit 3be5eae), close to the reference filter corner, which is about 1 uA peak to peak for 50 mVpp of ripple there. Only the 1.1 GHz case is a row.
-- The largest Vce over the DC sweeps to +1 mA is 1.460 V at slow_hot, and 1.467 V through start-up and MEAN falling under light, 0.03 to 0.04 V below the limit (sign-off run of commit b0e2ecc).
+- The largest Vce over the DC sweeps to +1 mA is 1.462 V at slow_hot, and 1.468 V through start-up and MEAN falling under light, 0.03 to 0.04 V below the limit (sign-off run of commit 294bc89).
 - In mean mode, plain PRBS7 puts the threshold up to 0.553 uA above the mean photocurrent on one of the 30 trimmed samples, because of its disparity of one bit a period. Balanced data stays within 0.23 uA.
 - mean_loop, limiter_stage, output_buffer and current_dac are schematics with estimated wire loads. They are not drawn yet.
 - The testbenches that decide at DC run the limiter_stage and output_buffer pairs without self-heating, because near balance the buffer pair's electrothermal gain drove ngspice's operating point from scratch into a NaN. Both devices of a pair carry the same current at the decision point, so the threshold is unchanged. Every transient keeps self-heating (see Design failures, section Operating points from scratch).

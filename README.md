@@ -20,7 +20,7 @@ The cells are hand-written SPICE subcircuits in netlist/, one a file: bias, regu
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/receiver.toml` of commit b0e2ecc, with tia and input_stage extracted and the other cells on the schematic with estimated wire loads. The two mean-mode overload rows come from `signoff sim signoff/receiver.toml prbs_mean_overload` on the files of commit d2a75f1, because that run's stored waveforms were corrupted in the sign-off run. The model rows come from the error-and-noise model, whose parameters the model testbench simulates from the same netlist at each corner. The worst corner of the five is given. The rows from the supply ripple on are the project's own.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 294bc89 (`signoff run signoff/receiver.toml`), with tia and input_stage extracted and the other cells on the schematic with estimated wire loads. The model rows come from the error-and-noise model, whose parameters the model testbench simulates from the same netlist at each corner. The worst corner of the five is given. The rows from the supply ripple on are the project's own.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
@@ -29,35 +29,38 @@ Figures from the sign-off run `signoff run signoff/receiver.toml` of commit b0e2
 | Input noise, 1 MHz to 3.5 GHz | at most 0.7 uA rms | 0.330 uA | slow_hot |
 | Noise density (stretch) | at most 7.5 pA/rtHz | 5.58 pA/rtHz | slow_hot |
 | PRBS7 errors at the comparator, 20 uA pp | 0 | 0 | every corner |
-| Comparator vertical eye | at least 100 mV | 476 mV | slow_cold |
+| Comparator vertical eye | at least 100 mV | 478 mV | slow_cold |
 | PRBS7 errors at DOUTP/DOUTN | 0 | 0 | every corner |
-| Power at 3.3 V, 27 C | at most 75 mW | 54.1 mW | tt |
-| Threshold after trim, 30 mismatch samples | within 0.5 uA | -0.191 to +0.094 uA | tt |
-| Offset sigma before trim (stretch) | at most 0.8 uA | 2.13 uA, missed | tt |
-| Test-mode threshold error | at most 0.3 uA | 0.087 uA | fast_hot |
-| Test DAC largest step | at most 0.2 uA | 0.171 uA | fast_hot |
-| Trim DAC largest step | at most 0.4 uA | 0.285 uA | fast_hot |
-| Trim DAC range | at least 4 uA | 4.20 uA | slow_cold |
-| Largest npn13G2 Vce at 3.6 V, 105 C | at most 1.5 V | 1.178 V | tt |
-| TIA loop phase margin | at least 45 deg | 65.0 deg | fast_cold |
+| Power at 3.3 V, 27 C | at most 75 mW | 54.3 mW | tt |
+| Threshold after trim, 30 mismatch samples | within 0.5 uA | -0.208 to +0.136 uA | tt |
+| Offset sigma before trim (stretch) | at most 0.8 uA | 2.17 uA, missed | tt |
+| Test-mode threshold error | at most 0.3 uA | 0.086 uA | fast_hot |
+| Test DAC largest step | at most 0.2 uA | 0.172 uA | fast_hot |
+| Trim DAC largest step | at most 0.4 uA | 0.286 uA | fast_hot |
+| Trim DAC range | at least 4 uA | 4.22 uA | slow_cold |
+| Largest npn13G2 Vce at 3.6 V, 105 C | at most 1.5 V | 1.181 V | tt |
+| TIA loop phase margin | at least 45 deg | 64.9 deg | fast_cold |
 | Regulator phase margin | at least 45 deg | 64.7 deg | tt |
 | Start-up settling | at most 10 us | 1.06 us | slow_cold |
-| Model noise against .noise (model) | within 15 % | 2.15 % | slow_cold |
-| Sensitivity at BER 1e-12, threshold 0.5 uA off zero (model) | at most 20 uA pp | 5.61 uA pp | slow_hot |
+| Model noise against .noise (model) | within 15 % | 2.06 % | slow_cold |
+| Sensitivity at BER 1e-12, threshold 0.5 uA off zero (model) | at most 20 uA pp | 5.62 uA pp | slow_hot |
 | PRBS7 errors with 50 mVpp VCC ripple at 1.1 GHz | 0 | 0 | every corner |
 | PRBS7 errors at +-250 uA | 0 | 0 | every corner |
-| Largest Vce over DC sweeps from -250 uA to +1 mA, MEAN low and high, 3.6 V, 105 C | at most 1.5 V | 1.460 V | slow_hot |
-| Largest Vce through start-up with 1 mA of light, an acquisition and MEAN falling, 3.6 V, 105 C | at most 1.5 V | 1.467 V | slow_hot |
-| Test-mode error of each mismatch sample, own wafer-test LSB | at most 0.3 uA | 0.113 uA | tt |
+| Largest Vce over DC sweeps from -250 uA to +1 mA, MEAN low and high, 3.6 V, 105 C | at most 1.5 V | 1.462 V | slow_hot |
+| Largest Vce through start-up with 1 mA of light, an acquisition and MEAN falling, 3.6 V, 105 C | at most 1.5 V | 1.469 V | slow_hot |
+| Test-mode error of each mismatch sample, own wafer-test LSB | at most 0.3 uA | 0.094 uA | tt |
 | Mean mode, unipolar PRBS7 0 to 20 uA, errors at DOUTP/DOUTN | 0 | 0 | every corner |
+| Mean mode, unipolar PRBS7 0 to 5 uA, errors at DOUTP/DOUTN | 0 | 0 | every corner |
 | Mean mode, unipolar PRBS7 0 to 500 uA, errors at DOUTP/DOUTN | 0 | 0 | every corner |
-| Mean mode, 0 to 500 uA, largest Vce at 3.6 V, 105 C | at most 1.5 V | 1.431 V | slow_hot |
-| Mean mode threshold minus mean photocurrent, 30 trimmed samples | within 0.5 uA | -0.212 to +0.226 uA | tt |
+| Mean mode, 0 to 500 uA, largest Vce at 3.6 V, 105 C | at most 1.5 V | 1.419 V | slow_hot |
+| Mean mode threshold minus mean photocurrent, 30 trimmed samples | within 0.5 uA | -0.309 to +0.218 uA | tt |
 | Mean mode input noise, sink at 10 uA | at most 0.7 uA rms | 0.338 uA | slow_hot |
-| Acquisition of a 10 uA and a 250 uA DC light step | at most 5 us | 2.35 us | slow_cold |
-| Mean loop phase margin | at least 45 deg | 72.2 deg | fast_hot |
-| RSSI error from 5 to 250 uA, part of 5 % + 0.1 uA | at most 1 | 0.183 | slow_cold |
-| RSSI error, 30 trimmed samples | at most 1 | 0.747 | tt |
+| Acquisition of a 10 uA and a 250 uA DC light step | at most 5 us | 2.53 us | slow_cold |
+| Mean loop phase margin | at least 45 deg | 73.2 deg | fast_hot |
+| RSSI error from 5 to 250 uA, part of 5 % + 0.1 uA | at most 1 | 0.066 | slow_cold |
+| RSSI error, 30 trimmed samples | at most 1 | 0.976 | tt |
+
+That run took 1055 s on 8 cores, and none of its 1250 session analyses needed the fallback.
 
 The drawn cells are signed off on their own by `signoff run signoff/tia.toml` and `signoff run signoff/input_stage.toml`, each SIGNOFF PASS at commit 29da210: zero DRC errors, an LVS match, and the channel's bandwidth with that cell extracted at all five corners.
 
