@@ -140,6 +140,20 @@ def threshold(channel):
     return error, plain_error
 
 
+# every error that ends a mean-mode testbench with no figure
+ERRORS = (SimulationError, meanloop.DataError, model.ModelError)
+
+
+def mean_mode(channel, folder, trim):
+    """The trimmed die with MEAN high: the worst RSSI error, and the threshold minus the mean for
+    balanced and for plain PRBS7."""
+    channel.set_pins(trim=trim, mean=True)
+    fraction, gate, sink = rssi(channel, folder)
+    open_loop(channel, gate, sink)
+    error, plain_error = threshold(channel)
+    return fraction, error, plain_error
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -149,11 +163,8 @@ def main():
         if channel is None:
             channel = Channel(folder, "mean", None, MEAN_PARTS)
             channels.append(channel)
-        channel.set_pins(trim=trim, mean=True)
-        fraction, gate, sink = rssi(channel, folder)
-        open_loop(channel, gate, sink)
-        error, plain_error = threshold(channel)
-    except (SimulationError, meanloop.DataError, model.ModelError) as error:
+        fraction, error, plain_error = mean_mode(channel, folder, trim)
+    except ERRORS as error:
         print(f"mean: {error}", file=sys.stderr)
         return 1
     finally:

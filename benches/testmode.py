@@ -94,12 +94,19 @@ class Channel(Session):
             self.alter("vtest", self.vdd if test else 0)
         if mean is not None:
             self.alter("vmean", self.vdd if mean else 0)
-        if trim is not None:
-            self.trim = int(trim)
         for pin, code in (("tdac", tdac), ("trim", trim)):
             if code is not None:
                 for bit in range(6):
                     self.alter(f"v{pin}{bit}", self.vdd if int(code) >> bit & 1 else 0)
+        if trim is not None:
+            self.hold_trim(int(trim))
+
+    def hold_trim(self, code):
+        """TRIM flat at code in a transient too, because with a read's step left in its sources the
+        dc sweeps that followed lost their continuation at every point at slow_cold."""
+        self.trim = code
+        for bit in range(6):
+            self.alter_wave(f"vtrim{bit}", f"0 {self.vdd if code >> bit & 1 else 0}")
 
     # tester operations
 
@@ -146,11 +153,7 @@ class Channel(Session):
         self.solve(f"tran {READ_STEP} {READ_TIME} 0 {READ_MAX_STEP}", settled=True)
         self.command(f"let last = length({self.probe}) - 1")
         values = [self.value(f"({expression})[last]") for expression in expressions]
-
-        # TRIM held flat again, because with its step left in place the dc sweeps that followed lost
-        # their continuation at every point at slow_cold
-        for bit in range(6):
-            self.alter_wave(f"vtrim{bit}", f"0 {self.vdd if self.trim >> bit & 1 else 0}")
+        self.hold_trim(self.trim)
         return values
 
     def read_code(self, code):

@@ -5,14 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from mean import MEAN_PARTS, open_loop, rssi, threshold
-from session import SimulationError, report_fallbacks
+from mean import ERRORS, MEAN_PARTS, mean_mode
+from session import report_fallbacks
 from testmode import Channel, production_read
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from perlane import meanloop, model  # noqa: E402
 
 
 def main():
@@ -34,15 +29,12 @@ def main():
             print(f"testmode_error_ua = {testmode_error:.5f}")
 
         # the trimmed die in mean mode, in the same session
-        channel.set_pins(trim=trim_new, mean=True)
-        fraction, gate, sink = rssi(channel, folder)
-        open_loop(channel, gate, sink)
-        error, plain_error = threshold(channel)
+        fraction, error, plain_error = mean_mode(channel, folder, trim_new)
         print(f"rssi_error = {fraction:.5f}")
         print(f"mean_threshold_ua = {error * 1e6:.5f}")
         print(f"mean_threshold_prbs7_ua = {plain_error * 1e6:.5f}")
         return 0
-    except (SimulationError, meanloop.DataError, model.ModelError) as error:
+    except ERRORS as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
