@@ -1,4 +1,4 @@
-"""Threshold of one mismatch sample after the production trim at 27 C, at 27 C and at both temperature extremes."""
+"""Threshold of one mismatch sample after the production trim at 27 C and 3.3 V, at 27, -40 and 105 C and 3.3 V."""
 
 import os
 import sys

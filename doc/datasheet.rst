@@ -421,7 +421,7 @@ The strap under the bases and emitters was estimated instead with a hand ladder 
 Test mode and trim
 ------------------
 
-The tester holds MEAN low, sets TEST high, holds TRIM at a known code, steps TDAC and reads the polarity of DOUTP - DOUTN, averaging repeated reads near the toggle point. The trim script turns the table of code against ones fraction into a threshold and a new trim code:
+The tester holds MEAN low, sets TEST high, holds TRIM at a known code, steps TDAC and reads the polarity of DOUTP - DOUTN, averaging repeated reads near the toggle point. The production trim and the die's wafer-test LSB below are taken at 27 C and a VCC of 3.3 V. The trim script turns the table of code against ones fraction into a threshold and a new trim code:
 
 .. code-block:: text
 
@@ -429,7 +429,7 @@ The tester holds MEAN low, sets TEST high, holds TRIM at a known code, steps TDA
 
 The table is a CSV file with the header ``code,ones``. The script finds the 50 % point by interpolation, converts it to a threshold with the test DAC LSB, and prints ``threshold_ua`` and ``trim`` = TRIM_read - round(I_th / LSB_trim). Because both DACs mirror one reference in a 3:5 ratio, the trim code does not depend on the LSB.
 
-The LSB follows the rppd sheet spread of about 10 %, which no on-chip reference removes. The tester therefore measures the test DAC full scale once at wafer test (TEST high, codes 0 and 63, current into IN at its operating voltage) and gives the script that LSB together with the temperature it was measured at. The LSB is PTAT, so the script scales it by the ratio of absolute temperatures at every read. Without a measured LSB the script uses the nominal 0.12 uA at 27 C scaled the same way, and says so.
+The LSB follows the rppd sheet spread of about 10 %, which no on-chip reference removes. The tester therefore measures the test DAC full scale once at wafer test (TEST high, codes 0 and 63, current into IN at its operating voltage) and gives the script that LSB together with the temperature it was measured at. The LSB is PTAT, so the script scales it by the ratio of absolute temperatures at every read. Without a measured LSB the script uses the nominal 0.12 uA at 27 C scaled the same way, and says so. Its threshold_ua is then not held to the specification's 0.3 uA between the test-mode and the true threshold, which needs the wafer-test LSB; the trim code is the same either way.
 
 ===========  ===============================================================================================
 Exit status  Meaning
@@ -446,7 +446,7 @@ The trim testbench follows the production flow on each mismatch sample. It measu
 Trim over temperature
 ~~~~~~~~~~~~~~~~~~~~~
 
-The trim code is written once at 27 C. ``make trim-temperature`` (benches/trim_temperature.py, records/receiver.toml) runs the production trim of the trim testbench on each of the 30 mismatch samples at tt, and then sweeps the photocurrent for the true threshold with the same code in new ngspice sessions at 27, -40 and 105 C. Each session draws the sample's mismatch from the same seed, and the testbench fails a sample whose second 27 C session does not repeat the first one's threshold within 0.01 uA (the largest difference was 0.0015 uA).
+The trim code is written once at 27 C and 3.3 V. ``make trim-temperature`` (benches/trim_temperature.py, records/receiver.toml) runs the production trim of the trim testbench on each of the 30 mismatch samples at tt, and then sweeps the photocurrent for the true threshold with the same code in new ngspice sessions at 27, -40 and 105 C, all with VCC at 3.3 V. Each session draws the sample's mismatch from the same seed, and the testbench fails a sample whose second 27 C session does not repeat the first one's threshold within 0.01 uA (the largest difference was 0.0015 uA).
 
 ===========  ===================  =======================  ====================
 Temperature  Threshold range      Worst                    Outside +-0.5 uA
@@ -456,7 +456,7 @@ Temperature  Threshold range      Worst                    Outside +-0.5 uA
 105 C        -0.227 to +0.280 uA  +0.280 uA (sample 21)    0 of 30
 ===========  ===================  =======================  ====================
 
-Against 27 C each sample's threshold moves by -0.169 to +0.156 uA at -40 C and by -0.246 to +0.268 uA at 105 C, so a die trimmed at 27 C stays within the specification's 0.5 uA over the whole temperature range. The figures are from ``signoff sim records/receiver.toml trim_temperature --corner tt --samples 30 -j 3`` (the command of ``make trim-temperature``) on the files of commit f124e03, which took 11 minutes. All 30 samples solved. Three needed the third attempt of the session (one operating point in the 27 C test-mode read of sample 4, and the fine sweep at -40 C of samples 19 and 25, where the first two attempts flipped VT between two values from point to point), and samples 4, 26 and 27 needed the second read.
+Against 27 C each sample's threshold moves by -0.169 to +0.156 uA at -40 C and by -0.246 to +0.268 uA at 105 C, so a die trimmed at 27 C and 3.3 V stays within the specification's 0.5 uA from -40 to 105 C at 3.3 V. The record does not sweep the supply, and the trimmed threshold moves with it: a trim made at 3.6 V was reported to leave a die outside 0.5 uA at 105 C and 3.0 V, a case that no run of this project repeats. The figures are from ``signoff sim records/receiver.toml trim_temperature --corner tt --samples 30 -j 3`` (the command of ``make trim-temperature``) on the files of commit f124e03, which took 11 minutes. All 30 samples solved. Three needed the third attempt of the session (one operating point in the 27 C test-mode read of sample 4, and the fine sweep at -40 C of samples 19 and 25, where the first two attempts flipped VT between two values from point to point), and samples 4, 26 and 27 needed the second read.
 
 DAC references
 --------------
@@ -498,7 +498,7 @@ The plots are made by ``make plots`` (doc/plots.py and doc/layout_plots.py) from
 Known limits
 ------------
 
-- The offset sigma before trim is 2.17 uA over the 30 mismatch samples at tt (sign-off run of commit 294bc89), against the stretch limit of 0.8 uA. The trim takes it out (the threshold after trim stays within 0.28 uA from -40 to 105 C), but the trim range at tt, 6.2 uA at its smaller end, is only about 3 sigma of that spread, so a die further out cannot be trimmed to zero. The spread was simulated at tt alone.
+- The offset sigma before trim is 2.17 uA over the 30 mismatch samples at tt (sign-off run of commit 294bc89), against the stretch limit of 0.8 uA. The trim takes it out (the threshold after trim stays within 0.28 uA from -40 to 105 C at 3.3 V), but the trim range at tt, 6.2 uA at its smaller end, is only about 3 sigma of that spread, so a die further out cannot be trimmed to zero. The spread was simulated at tt alone.
 - The worst supply rejection is 19.5 uA per V near 87 MHz at slow_hot (``make psrr``, commit 3be5eae), close to the reference filter corner, which is about 1 uA peak to peak for 50 mVpp of ripple there. Only the 1.1 GHz case is a row.
 - The largest Vce over the DC sweeps to +1 mA is 1.462 V at slow_hot, and 1.468 V through start-up and MEAN falling under light, 0.03 to 0.04 V below the limit (sign-off run of commit 294bc89).
 - In mean mode, plain PRBS7 puts the threshold up to 0.553 uA above the mean photocurrent on one of the 30 trimmed samples, because of its disparity of one bit a period. Balanced data stays within 0.23 uA.

@@ -62,11 +62,13 @@ Figures from the sign-off run of `.ci/run` on a clean clone of commit 294bc89 (`
 
 That run took 1055 s on 8 cores, and none of its 1250 session analyses needed the fallback.
 
+The rows of the 30 trimmed mismatch samples follow the production trim of the datasheet (section Test mode and trim): the test-mode read and the trim at 27 C and a VCC of 3.3 V, with the die's own wafer-test LSB. Without that LSB the trim script gives the same trim code, but its threshold_ua is not held to the specification's 0.3 uA of the test-mode row.
+
 The drawn cells are signed off on their own by `signoff run signoff/tia.toml` and `signoff run signoff/input_stage.toml`, each SIGNOFF PASS at commit 29da210: zero DRC errors, an LVS match, and the channel's bandwidth with that cell extracted at all five corners.
 
 The list of what is still open, with reasons, is signoff/pending. It holds the stretch row offset_sigma, which is missed, the cells and the array that are not built or drawn yet, and the 500 uA pp acquisition record.
 
-The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, run at commit 3be5eae), `make trim-temperature` (the threshold of the 30 trimmed mismatch samples at -40 and 105 C, run on the files of commit f124e03), `make psrr` (supply rejection, run at commit 3be5eae), `make strap-resistance` (the noise with tia extracted with wire resistance beside the capacitance-only run, on the files of commit b0e2ecc), `make rssi` (the RSSI transfer at the five corners, on the files of commit b0e2ecc) and `make acquisition` (mean mode from dark to PRBS7 data at 20 and 500 uA pp at tt: at 20 uA pp the sink settles in 1.20 us on commit f17a872, and the 500 uA pp run stops at 2.38 us of light because Q1 and Q2 saturate, which stays open in signoff/pending).
+The records too long for CI are make targets whose results the datasheet keeps with their runs: `make ber` (BER against photocurrent at the five corners from the model, run at commit 3be5eae), `make trim-temperature` (the threshold of the 30 mismatch samples trimmed at 27 C and 3.3 V, at -40 and 105 C and 3.3 V, run on the files of commit f124e03; it does not sweep the supply), `make psrr` (supply rejection, run at commit 3be5eae), `make strap-resistance` (the noise with tia extracted with wire resistance beside the capacitance-only run, on the files of commit b0e2ecc), `make rssi` (the RSSI transfer at the five corners, on the files of commit b0e2ecc) and `make acquisition` (mean mode from dark to PRBS7 data at 20 and 500 uA pp at tt: at 20 uA pp the sink settles in 1.20 us on commit f17a872, and the 500 uA pp run stops at 2.38 us of light because Q1 and Q2 saturate, which stays open in signoff/pending).
 
 ## Tools
 
@@ -86,7 +88,7 @@ make prbs     # the main job: the PRBS testbench at tt, with errors, eye and pow
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make BENCH CORNER=name` runs one testbench at one corner (ac, noise, prbs, prbs_ripple, prbs_overload, soa, dacs, testmode, trim, model, stability, startup, prbs_mean, prbs_mean_5ua, prbs_mean_overload, noise_mean, acquisition_step, mean_stability, mean), `make layout` draws tia and input_stage into build/layout/, `make build` checks the configuration and the generated PRBS include, `make crossings` runs the testbenches at the corner crossings recorded in the datasheet, `make psrr` records the supply rejection at the five corners, `make ber` the model's BER curves at the five corners, `make trim-temperature` the trimmed threshold of the 30 mismatch samples at -40 and 105 C, `make strap-resistance` the noise with tia's wire resistance, `make rssi` the RSSI transfer, `make acquisition` the mean-mode acquisition with data, and `make plots` redraws the datasheet plots from the tt runs and the layouts. `.ci/run` runs `make test` on every landing.
+`make BENCH CORNER=name` runs one testbench at one corner (ac, noise, prbs, prbs_ripple, prbs_overload, soa, dacs, testmode, trim, model, stability, startup, prbs_mean, prbs_mean_5ua, prbs_mean_overload, noise_mean, acquisition_step, mean_stability, mean), `make layout` draws tia and input_stage into build/layout/, `make build` checks the configuration and the generated PRBS include, `make crossings` runs the testbenches at the corner crossings recorded in the datasheet, `make psrr` records the supply rejection at the five corners, `make ber` the model's BER curves at the five corners, `make trim-temperature` the trimmed threshold of the 30 mismatch samples at -40 and 105 C and 3.3 V, `make strap-resistance` the noise with tia's wire resistance, `make rssi` the RSSI transfer, `make acquisition` the mean-mode acquisition with data, and `make plots` redraws the datasheet plots from the tt runs and the layouts. `.ci/run` runs `make test` on every landing.
 
 ## Layout of the tree
 
